@@ -1,0 +1,56 @@
+# ============================================================================
+# Makefile  --  netlists, benches and tests of aitch-squelch
+# ============================================================================
+
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON    ?= python3
+CONFIG    := signoff/squelch.toml
+
+CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlist ladder test tone signoff records record-cm record-passives clean
+
+all: netlist ladder
+
+# ----------------------------------------------------------------------------
+# Leaf netlists from xschem
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Ladder ratios and modes
+# ----------------------------------------------------------------------------
+
+ladder: build/ladder/ratios.json
+
+build/ladder/ratios.json: scripts/ladder_ratios.py
+	@mkdir -p build/ladder
+	$(PYTHON) scripts/ladder_ratios.py --json $@ > build/ladder/ratios.txt
+	@cat build/ladder/ratios.txt
+
+# ----------------------------------------------------------------------------
+# Tests and benches
+# ----------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+tone: all
+	signoff sim $(CONFIG) tone --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,146 @@
+clkgen block testbench
+* ============================================================================
+* clkgen.sp  --  phase timing, edges and power of clkgen
+* ============================================================================
+
+.param period = 124.008u
+
+Vdd     vdd     0       {vdd}
+Vss     vss     0       0
+
+* ----------------------------------------------------------------------------
+* Clock and reset, 20 ns edges
+* ----------------------------------------------------------------------------
+
+Vclk    clk     0       pulse(0 {vdd} 40u 20n 20n {period/2-20n} {period})
+Vreset  rst_n   0       pwl(0 {vdd} 5u {vdd} 5.02u 0 20u 0 20.02u {vdd})
+
+Xclock  vdd vss clk rst_n p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb clkgen
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+
+Cp1     p1      0       200f
+Cp1b    p1b     0       200f
+Cp2     p2      0       200f
+Cp2b    p2b     0       200f
+Cp1e    p1e     0       200f
+Cp1eb   p1eb    0       200f
+Cp2e    p2e     0       200f
+Cp2eb   p2eb    0       200f
+Crst    rst     0       150f
+Crstb   rstb    0       150f
+
+.save v(vdd) i(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb)
++     v(rst) v(rstb)
+
+.control
+tran 10n 420u 0 20n
+
+let half   = 0.5*v(vdd)[0]
+let low    = 0.1*v(vdd)[0]
+let high   = 0.9*v(vdd)[0]
+let period = 124.008e-6
+
+* Phase edges over three periods after release
+* Each window opens 1 us before a rising clock edge, so it holds the end of
+* phase 2, all of phase 1 and the start of the next phase 2, in that order.
+* A complement output is on while low.
+let gap   = 1
+let lead  = 1
+let order = 1
+let k = 0
+while k < 3
+  let start = 39e-6 + k*period
+
+  foreach signal p1 p1e p2 p2e
+    unlet on off
+    meas tran on  when v($signal)=$&half rise=1 td=$&start > /dev/null
+    meas tran off when v($signal)=$&half fall=1 td=$&start > /dev/null
+    let on_$signal  = on
+    let off_$signal = off
+  end
+  foreach signal p1b p1eb p2b p2eb
+    unlet on off
+    meas tran on  when v($signal)=$&half fall=1 td=$&start > /dev/null
+    meas tran off when v($signal)=$&half rise=1 td=$&start > /dev/null
+    let on_$signal  = on
+    let off_$signal = off
+  end
+
+  let first_on1  = 1
+  let last_off1  = 0
+  foreach signal p1 p1e p1b p1eb
+    if on_$signal < first_on1
+      let first_on1 = on_$signal
+    end
+    if off_$signal > last_off1
+      let last_off1 = off_$signal
+    end
+  end
+  let first_on2  = 1
+  let last_off2  = 0
+  foreach signal p2 p2e p2b p2eb
+    if on_$signal < first_on2
+      let first_on2 = on_$signal
+    end
+    if off_$signal > last_off2
+      let last_off2 = off_$signal
+    end
+  end
+
+  if first_on1 - last_off2 < gap
+    let gap = first_on1 - last_off2
+  end
+  if first_on2 - last_off1 < gap
+    let gap = first_on2 - last_off1
+  end
+
+  let lead_p1   = off_p1 - off_p1e
+  let lead_p1b  = off_p1b - off_p1eb
+  let lead_p2   = off_p2 - off_p2e
+  let lead_p2b  = off_p2b - off_p2eb
+  let order_p1  = on_p1 - on_p1e
+  let order_p1b = on_p1b - on_p1eb
+  let order_p2  = on_p2 - on_p2e
+  let order_p2b = on_p2b - on_p2eb
+  foreach signal p1 p1b p2 p2b
+    if lead_$signal < lead
+      let lead = lead_$signal
+    end
+    if order_$signal < order
+      let order = order_$signal
+    end
+  end
+
+  let k = k + 1
+end
+
+* Slowest 10-90 % edge
+let edge = 0
+foreach signal p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb
+  unlet rising falling
+  meas tran rising  trig v($signal) val=$&low  rise=1 td=1u targ v($signal) val=$&high rise=1 td=1u > /dev/null
+  meas tran falling trig v($signal) val=$&high fall=1 td=1u targ v($signal) val=$&low  fall=1 td=1u > /dev/null
+  if rising > edge
+    let edge = rising
+  end
+  if falling > edge
+    let edge = falling
+  end
+end
+
+* Supply power over the same three periods
+let supply_power = -v(vdd)*i(vdd)
+meas tran power avg supply_power from=39u to=411.024u > /dev/null
+
+let gap_ns        = gap*1e9
+let lead_ns       = lead*1e9
+let early_rise_ns = order*1e9
+let edge_ns       = edge*1e9
+let power_uw      = power*1e6
+print gap_ns lead_ns early_rise_ns edge_ns power_uw
+.endc
+
+.end

@@ -1,0 +1,104 @@
+comparator block testbench
+* ============================================================================
+* comparator.sp  --  thresholds, delay, current and reset of comparator
+* ============================================================================
+
+.param triangle   = 25m
+.param swing      = 0.03
+.param step_start = 0
+.param step_rise  = 0
+.param step_hold  = 0
+.param step_fall  = 0
+.param reset_idle = 0
+.param reset_on   = 60m
+.param reset_off  = 65m
+
+Vdd     vdd     0       {vdd}
+Vss     vss     0       0
+
+* ----------------------------------------------------------------------------
+* Bias fixture
+* ----------------------------------------------------------------------------
+
+Ibias   0       vbn     1u
+Xunit   vbn     vbn     vss     vss     sg13_lv_nmos w=1u l=2u ng=1 m=1
+
+* ----------------------------------------------------------------------------
+* Differential input about 0.50 V through the smoothing RC
+* ----------------------------------------------------------------------------
+
+* Each side is a triangle in series with a step source. The first run uses
+* the triangle alone, the second the steps alone, placed about the measured
+* thresholds.
+Vcm     cm      0       0.5
+Vtrip   tri_p   cm      pulse({-swing} {swing} 0 {triangle/2-1n} {triangle/2-1n} 2n {triangle})
+Vtrin   tri_n   cm      pulse({swing} {-swing} 0 {triangle/2-1n} {triangle/2-1n} 2n {triangle})
+Vstepp  src_p   tri_p   pwl(0 {step_start/2}  50u {step_start/2}  50.01u {step_rise/2}
++                          100u {step_rise/2} 100.01u {step_hold/2} 120u {step_hold/2}
++                          120.01u {step_fall/2})
+Vstepn  src_n   tri_n   pwl(0 {-step_start/2} 50u {-step_start/2} 50.01u {-step_rise/2}
++                          100u {-step_rise/2} 100.01u {-step_hold/2} 120u {-step_hold/2}
++                          120.01u {-step_fall/2})
+Rp      src_p   inp     75k
+Rn      src_n   inn     75k
+Cp      inp     0       1.2p
+Cn      inn     0       1.2p
+
+Vrst    rst     0       pwl(0 {reset_idle*vdd} {reset_on} {reset_idle*vdd} {reset_on+20n} {vdd}
++                           {reset_off} {vdd} {reset_off+20n} 0)
+
+Xcomp   vdd vss inp inn vbn rst tone comparator
+Ctone   tone    0       10f
+
+.save v(vdd) i(vdd) v(inp) v(inn) v(tone) v(rst)
+
+.control
+
+* Thresholds from the triangle, second period
+tran 2u 70m 0 5u
+let half = 0.5*v(vdd)[0]
+let input = v(inp) - v(inn)
+meas tran rise_v find input when v(tone)=$&half rise=2 > /dev/null
+meas tran fall_v find input when v(tone)=$&half fall=2 > /dev/null
+meas tran supply_a avg i(vdd) from=25m to=50m > /dev/null
+meas tran reset_high_v max v(tone) from=60.001m to=65m
+
+let vth_rise_mv = rise_v*1e3
+let vth_fall_mv = fall_v*1e3
+let hyst_mv     = vth_rise_mv - vth_fall_mv
+let offset_mv   = (vth_rise_mv + vth_fall_mv)/2
+let current_ua  = -supply_a*1e6
+print vth_rise_mv vth_fall_mv hyst_mv offset_mv current_ua
+
+* Delay for 10 mV overdrive
+* Reset holds the latch low until 20 us, with the input 10 mV inside the
+* rising threshold. The input then steps 10 mV past it, back inside the
+* falling threshold, and 10 mV past that.
+let start = rise_v - 0.01
+let rise  = rise_v + 0.01
+let hold  = fall_v + 0.01
+let fall  = fall_v - 0.01
+alterparam swing      = 0
+alterparam step_start = $&start
+alterparam step_rise  = $&rise
+alterparam step_hold  = $&hold
+alterparam step_fall  = $&fall
+alterparam reset_idle = 1
+alterparam reset_on   = 1u
+alterparam reset_off  = 20u
+reset
+tran 2n 150u 0 100n
+let half = 0.5*v(vdd)[0]
+meas tran start_low_v find v(tone) at=49u > /dev/null
+meas tran rise_s when v(tone)=$&half rise=1 td=50u > /dev/null
+meas tran fall_s when v(tone)=$&half fall=1 td=120u > /dev/null
+let delay_rise_us = (rise_s - 50e-6)*1e6
+let delay_fall_us = (fall_s - 120e-6)*1e6
+let delay_us = delay_rise_us
+if delay_fall_us > delay_us
+  let delay_us = delay_fall_us
+end
+print start_low_v delay_rise_us delay_fall_us delay_us
+.endc
+
+.end

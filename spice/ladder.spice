@@ -1,0 +1,223 @@
+* ============================================================================
+* ladder.spice  --  five-integrator LDI ladder, fully differential
+* ============================================================================
+*
+* Half p of each integrator is the half whose output is <node>_outp; its
+* summing node <node>_sump is the OTA input that <node>_outp feeds back to,
+* so each OTA takes inp = <node>_sumn and inn = <node>_sump. A capacitor of
+* negative charge sign samples the opposite output (crossed lines).
+*
+* V1, V3 and V5 take charge in p1 and I2, I4 in p2. Every switched
+* capacitor samples in the other phase and is emptied into the summing node
+* in its integrator's phase, except CD5, which tracks V5 in p1 and is
+* cleared in p2 (the opposite half-delay of the load termination). Top
+* plates switch on the early phases so that charge is fixed before the
+* bottom plates move. In the transfer phase the bottom plates of the two
+* halves are shorted, so common mode moves no charge.
+
+.subckt ladder vdd vss inp inn outp outn vbp vbpc vbnc vbn vcmi vcmo
++ p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb
+
+* ----------------------------------------------------------------------------
+* Capacitors
+* ----------------------------------------------------------------------------
+
+xcap v1_sump v1_sumn v1_outp v1_outn v1_topp v1_topn
++ i2_sump i2_sumn i2_outp i2_outn i2_topp i2_topn
++ v3_sump v3_sumn v3_outp v3_outn v3_topp v3_topn
++ i4_sump i4_sumn i4_outp i4_outn i4_topp i4_topn
++ v5_sump v5_sumn outp outn v5_topp v5_topn
++ cin_botp cin_botn cq12_botp cq12_botn cd1_botp cd1_botn
++ cq21_botp cq21_botn cq23_botp cq23_botn cq32_botp cq32_botn
++ cq34_botp cq34_botn cq43_botp cq43_botn cq45_botp cq45_botn
++ cq54_botp cq54_botn cd5_botp cd5_botn cap_array
+
+* ----------------------------------------------------------------------------
+* V1: source termination, samples input, I2 and itself in p2
+* ----------------------------------------------------------------------------
+
+xota1    vdd vss v1_sumn v1_sump v1_outp v1_outn vbp vbpc vbnc vbn vcmo
++        p1 p1b p2 p2b rst rstb ota
+
+xt1p     v1_topp   v1_sump   p1e  p1eb vdd vss sw
+xt1n     v1_topn   v1_sumn   p1e  p1eb vdd vss sw
+xt1cp    v1_topp   vcmi      p2e  p2eb vdd vss sw
+xt1cn    v1_topn   vcmi      p2e  p2eb vdd vss sw
+
+xcin_p   cin_botp  inp       p2   p2b  vdd vss sw
+xcin_n   cin_botn  inn       p2   p2b  vdd vss sw
+xcin_s   cin_botp  cin_botn  p1   p1b  vdd vss sw
+
+xcq12_p  cq12_botp i2_outn   p2   p2b  vdd vss sw
+xcq12_n  cq12_botn i2_outp   p2   p2b  vdd vss sw
+xcq12_s  cq12_botp cq12_botn p1   p1b  vdd vss sw
+
+xcd1_p   cd1_botp  v1_outn   p2   p2b  vdd vss sw
+xcd1_n   cd1_botn  v1_outp   p2   p2b  vdd vss sw
+xcd1_s   cd1_botp  cd1_botn  p1   p1b  vdd vss sw
+
+* ----------------------------------------------------------------------------
+* I2: samples V1 and V3 in p1
+* ----------------------------------------------------------------------------
+
+xota2    vdd vss i2_sumn i2_sump i2_outp i2_outn vbp vbpc vbnc vbn vcmo
++        p1 p1b p2 p2b rst rstb ota
+
+xt2p     i2_topp   i2_sump   p2e  p2eb vdd vss sw
+xt2n     i2_topn   i2_sumn   p2e  p2eb vdd vss sw
+xt2cp    i2_topp   vcmi      p1e  p1eb vdd vss sw
+xt2cn    i2_topn   vcmi      p1e  p1eb vdd vss sw
+
+xcq21_p  cq21_botp v1_outp   p1   p1b  vdd vss sw
+xcq21_n  cq21_botn v1_outn   p1   p1b  vdd vss sw
+xcq21_s  cq21_botp cq21_botn p2   p2b  vdd vss sw
+
+xcq23_p  cq23_botp v3_outn   p1   p1b  vdd vss sw
+xcq23_n  cq23_botn v3_outp   p1   p1b  vdd vss sw
+xcq23_s  cq23_botp cq23_botn p2   p2b  vdd vss sw
+
+* ----------------------------------------------------------------------------
+* V3: samples I2 and I4 in p2, coupled to V1 and V5
+* ----------------------------------------------------------------------------
+
+xota3    vdd vss v3_sumn v3_sump v3_outp v3_outn vbp vbpc vbnc vbn vcmo
++        p1 p1b p2 p2b rst rstb ota
+
+xt3p     v3_topp   v3_sump   p1e  p1eb vdd vss sw
+xt3n     v3_topn   v3_sumn   p1e  p1eb vdd vss sw
+xt3cp    v3_topp   vcmi      p2e  p2eb vdd vss sw
+xt3cn    v3_topn   vcmi      p2e  p2eb vdd vss sw
+
+xcq32_p  cq32_botp i2_outp   p2   p2b  vdd vss sw
+xcq32_n  cq32_botn i2_outn   p2   p2b  vdd vss sw
+xcq32_s  cq32_botp cq32_botn p1   p1b  vdd vss sw
+
+xcq34_p  cq34_botp i4_outn   p2   p2b  vdd vss sw
+xcq34_n  cq34_botn i4_outp   p2   p2b  vdd vss sw
+xcq34_s  cq34_botp cq34_botn p1   p1b  vdd vss sw
+
+* ----------------------------------------------------------------------------
+* I4: samples V3 and V5 in p1
+* ----------------------------------------------------------------------------
+
+xota4    vdd vss i4_sumn i4_sump i4_outp i4_outn vbp vbpc vbnc vbn vcmo
++        p1 p1b p2 p2b rst rstb ota
+
+xt4p     i4_topp   i4_sump   p2e  p2eb vdd vss sw
+xt4n     i4_topn   i4_sumn   p2e  p2eb vdd vss sw
+xt4cp    i4_topp   vcmi      p1e  p1eb vdd vss sw
+xt4cn    i4_topn   vcmi      p1e  p1eb vdd vss sw
+
+xcq43_p  cq43_botp v3_outp   p1   p1b  vdd vss sw
+xcq43_n  cq43_botn v3_outn   p1   p1b  vdd vss sw
+xcq43_s  cq43_botp cq43_botn p2   p2b  vdd vss sw
+
+xcq45_p  cq45_botp outn      p1   p1b  vdd vss sw
+xcq45_n  cq45_botn outp      p1   p1b  vdd vss sw
+xcq45_s  cq45_botp cq45_botn p2   p2b  vdd vss sw
+
+* ----------------------------------------------------------------------------
+* V5: load termination, samples I4 in p2, tracks itself in p1
+* ----------------------------------------------------------------------------
+
+xota5    vdd vss v5_sumn v5_sump outp outn vbp vbpc vbnc vbn vcmo
++        p1 p1b p2 p2b rst rstb ota
+
+xt5p     v5_topp   v5_sump   p1e  p1eb vdd vss sw
+xt5n     v5_topn   v5_sumn   p1e  p1eb vdd vss sw
+xt5cp    v5_topp   vcmi      p2e  p2eb vdd vss sw
+xt5cn    v5_topn   vcmi      p2e  p2eb vdd vss sw
+
+xcq54_p  cq54_botp i4_outp   p2   p2b  vdd vss sw
+xcq54_n  cq54_botn i4_outn   p2   p2b  vdd vss sw
+xcq54_s  cq54_botp cq54_botn p1   p1b  vdd vss sw
+
+xcd5_p   cd5_botp  outp      p1   p1b  vdd vss sw
+xcd5_n   cd5_botn  outn      p1   p1b  vdd vss sw
+xcd5_s   cd5_botp  cd5_botn  p2   p2b  vdd vss sw
+
+* ----------------------------------------------------------------------------
+* Reset: summing nodes to vcmi, outputs to vcmo
+* ----------------------------------------------------------------------------
+
+xr1sp    v1_sump vcmi rst rstb vdd vss sw
+xr1sn    v1_sumn vcmi rst rstb vdd vss sw
+xr1op    v1_outp vcmo rst rstb vdd vss sw
+xr1on    v1_outn vcmo rst rstb vdd vss sw
+xr2sp    i2_sump vcmi rst rstb vdd vss sw
+xr2sn    i2_sumn vcmi rst rstb vdd vss sw
+xr2op    i2_outp vcmo rst rstb vdd vss sw
+xr2on    i2_outn vcmo rst rstb vdd vss sw
+xr3sp    v3_sump vcmi rst rstb vdd vss sw
+xr3sn    v3_sumn vcmi rst rstb vdd vss sw
+xr3op    v3_outp vcmo rst rstb vdd vss sw
+xr3on    v3_outn vcmo rst rstb vdd vss sw
+xr4sp    i4_sump vcmi rst rstb vdd vss sw
+xr4sn    i4_sumn vcmi rst rstb vdd vss sw
+xr4op    i4_outp vcmo rst rstb vdd vss sw
+xr4on    i4_outn vcmo rst rstb vdd vss sw
+xr5sp    v5_sump vcmi rst rstb vdd vss sw
+xr5sn    v5_sumn vcmi rst rstb vdd vss sw
+xr5op    outp    vcmo rst rstb vdd vss sw
+xr5on    outn    vcmo rst rstb vdd vss sw
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Bottom plates: 2 % of the plate to substrate plus 10 fF of routing.
+* Summing and top-plate nodes: 15 fF of routing and switch wiring.
+
+cw_v1op  v1_outp   vss 93f
+cw_v1on  v1_outn   vss 93f
+cw_i2op  i2_outp   vss 53f
+cw_i2on  i2_outn   vss 53f
+cw_v3op  v3_outp   vss 140f
+cw_v3on  v3_outn   vss 140f
+cw_i4op  i4_outp   vss 76f
+cw_i4on  i4_outn   vss 76f
+cw_v5op  outp      vss 60f
+cw_v5on  outn      vss 60f
+cw_cinp  cin_botp  vss 17f
+cw_cinn  cin_botn  vss 17f
+cw_q12p  cq12_botp vss 25f
+cw_q12n  cq12_botn vss 25f
+cw_cd1p  cd1_botp  vss 15f
+cw_cd1n  cd1_botn  vss 15f
+cw_q21p  cq21_botp vss 15f
+cw_q21n  cq21_botn vss 15f
+cw_q23p  cq23_botp vss 15f
+cw_q23n  cq23_botn vss 15f
+cw_q32p  cq32_botp vss 24f
+cw_q32n  cq32_botn vss 24f
+cw_q34p  cq34_botp vss 17f
+cw_q34n  cq34_botn vss 17f
+cw_q43p  cq43_botp vss 19f
+cw_q43n  cq43_botn vss 19f
+cw_q45p  cq45_botp vss 15f
+cw_q45n  cq45_botn vss 15f
+cw_q54p  cq54_botp vss 24f
+cw_q54n  cq54_botn vss 24f
+cw_cd5p  cd5_botp  vss 15f
+cw_cd5n  cd5_botn  vss 15f
+cw_v1sp  v1_sump   vss 15f
+cw_v1sn  v1_sumn   vss 15f
+cw_i2sp  i2_sump   vss 15f
+cw_i2sn  i2_sumn   vss 15f
+cw_v3sp  v3_sump   vss 15f
+cw_v3sn  v3_sumn   vss 15f
+cw_i4sp  i4_sump   vss 15f
+cw_i4sn  i4_sumn   vss 15f
+cw_v5sp  v5_sump   vss 15f
+cw_v5sn  v5_sumn   vss 15f
+cw_v1tp  v1_topp   vss 15f
+cw_v1tn  v1_topn   vss 15f
+cw_i2tp  i2_topp   vss 15f
+cw_i2tn  i2_topn   vss 15f
+cw_v3tp  v3_topp   vss 15f
+cw_v3tn  v3_topn   vss 15f
+cw_i4tp  i4_topp   vss 15f
+cw_i4tn  i4_topn   vss 15f
+cw_v5tp  v5_topp   vss 15f
+cw_v5tn  v5_topn   vss 15f
+
+.ends ladder
