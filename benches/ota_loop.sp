@@ -19,7 +19,7 @@ Vdd     vdd     0       dc {vdd} ac 0
 * One ladder position: bias, OTA, capacitors, fixtures and probes
 * ----------------------------------------------------------------------------
 
-.subckt stage vdd p1 p1b p2 p2b ca=1p csum=0 cload=0 csmooth=0
+.subckt stage vdd p1 p1b p2 p2b ca=1p csum=0 cload=0 filter=0
 
 Ibias   vdd     ibias   1u
 Xbias   vdd     0       ibias   vbp     vbpc    vbnc    vbn     vcmi    vcmo    bias
@@ -57,12 +57,11 @@ Cwon    bn      0       {0.05*(ca+cload) + 20f}
 Cwip    inp     0       {0.05*(ca+csum) + 20f}
 Cwin    inn     0       {0.05*(ca+csum) + 20f}
 
-* smoothing RC behind the last integrator
-.if (csmooth > 0)
-Rsmp    bp      smp     75k
-Rsmn    bn      smn     75k
-Csmp    smp     0       {csmooth}
-Csmn    smn     0       {csmooth}
+* smoothing RC behind the last integrator, with the comparator's wiring
+.if (filter > 0)
+Xsmooth bp      bn      smp     smn     0       smooth
+Cwsp    smp     0       10f
+Cwsn    smn     0       10f
 .endif
 
 * DC fixtures, open at every frequency analysed. The summing nodes sit
@@ -75,6 +74,10 @@ Efn     fn      inp     vcmo    vcmi    1
 Lfn     bn      fn      1e12
 Esense  average 0       poly(2) ap 0 an 0 0 0.5 0.5
 Lsense  average xota.sense      1e12
+
+* Starting values near the common modes let the operating point converge
+* even when the common-mode feedback is broken.
+.nodeset v(ap)=0.5 v(an)=0.5 v(inp)=0.27 v(inn)=0.27
 .ends stage
 
 * ----------------------------------------------------------------------------
@@ -90,8 +93,8 @@ XSv3i   vdd vdd 0   0   vdd  stage ca=4.07p csum=2.76p cload=3.10p
 XSv3h   vdd 0   vdd vdd 0    stage ca=4.07p csum=1.68p cload=2.38p
 XSi4i   vdd 0   vdd vdd 0    stage ca=3.29p csum=0.71p cload=1.04p
 XSi4h   vdd vdd 0   0   vdd  stage ca=3.29p csum=0     cload=0
-XSv5i   vdd vdd 0   0   vdd  stage ca=2.51p csum=1.80p cload=0.50p csmooth=2p
-XSv5h   vdd 0   vdd vdd 0    stage ca=2.26p csum=0.87p cload=0.25p csmooth=2p
+XSv5i   vdd vdd 0   0   vdd  stage ca=2.51p csum=1.80p cload=0.50p filter=1
+XSv5h   vdd 0   vdd vdd 0    stage ca=2.26p csum=0.87p cload=0.25p filter=1
 
 .control
 set stages = ( v1i v1h i2i i2h v3i v3h i4i i4h v5i v5h )

@@ -51,11 +51,16 @@ let settle_ms = settle*1e3
 print settle_ms
 
 * differential residue of every OTA 1 ms after release
-meas tran res1 find par('v(xdut.xladder.v1_outp) - v(xdut.xladder.v1_outn)') at=1.6m
-meas tran res2 find par('v(xdut.xladder.i2_outp) - v(xdut.xladder.i2_outn)') at=1.6m
-meas tran res3 find par('v(xdut.xladder.v3_outp) - v(xdut.xladder.v3_outn)') at=1.6m
-meas tran res4 find par('v(xdut.xladder.i4_outp) - v(xdut.xladder.i4_outn)') at=1.6m
-meas tran res5 find par('v(xdut.ladderp) - v(xdut.laddern)') at=1.6m
+let diff1 = v(xdut.xladder.v1_outp) - v(xdut.xladder.v1_outn)
+let diff2 = v(xdut.xladder.i2_outp) - v(xdut.xladder.i2_outn)
+let diff3 = v(xdut.xladder.v3_outp) - v(xdut.xladder.v3_outn)
+let diff4 = v(xdut.xladder.i4_outp) - v(xdut.xladder.i4_outn)
+let diff5 = v(xdut.ladderp) - v(xdut.laddern)
+meas tran res1 find diff1 at=1.6m
+meas tran res2 find diff2 at=1.6m
+meas tran res3 find diff3 at=1.6m
+meas tran res4 find diff4 at=1.6m
+meas tran res5 find diff5 at=1.6m
 let residue1_mv = res1*1e3
 let residue2_mv = res2*1e3
 let residue3_mv = res3*1e3

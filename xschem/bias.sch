@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -1080 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 -1050 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 -1020 0 1 {name=l3 lab=vbn}
 C {lab_pin.sym} 20 -1050 0 1 {name=l4 lab=vss}
-T {sets ibias one VGS above vbn, the gate level of the NMOS cascodes} 100 -1062 0 0 0.2 0.2 {}
+T {sets ibias one VGS above vbn: gate of MFC, start-up level of MN1C} 100 -1062 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -900 0 0 {name=MI1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 1 {name=l5 lab=vbn}
 C {lab_pin.sym} -20 -900 0 0 {name=l6 lab=vbn}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 2720 -930 0 1 {name=l61 lab=string}
 C {lab_pin.sym} 2680 -900 0 0 {name=l62 lab=vbpc}
 C {lab_pin.sym} 2720 -870 0 1 {name=l63 lab=vcmo}
 C {lab_pin.sym} 2720 -900 0 1 {name=l64 lab=vdd}
-T {4 copies of the OTA cascode: keeps the current off vdd} 2800 -912 0 0 0.2 0.2 {}
+T {4 copies of MP2: keeps vdd ripple out of the string current} 2800 -912 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 -750 0 0 {name=R3 w=0.5e-6 l=116e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 -780 0 1 {name=l65 lab=vcmo}
 C {lab_pin.sym} 2700 -720 0 1 {name=l66 lab=vcmi}

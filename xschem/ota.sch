@@ -229,7 +229,7 @@ C {lab_pin.sym} 3320 -180 0 1 {name=l125 lab=platep}
 C {lab_pin.sym} 3280 -150 0 0 {name=l126 lab=p1}
 C {lab_pin.sym} 3320 -120 0 1 {name=l127 lab=vcmo}
 C {lab_pin.sym} 3320 -150 0 1 {name=l128 lab=vss}
-T {both devices, so the plate sees the same injection in either phase} 3400 -162 0 0 0.2 0.2 {}
+T {a transmission gate like SOp, so the plate is driven alike in both phases} 3400 -162 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=SRBp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -30 0 1 {name=l129 lab=vcmo}
 C {lab_pin.sym} 3280 0 0 0 {name=l130 lab=p1b}
@@ -265,7 +265,7 @@ C {lab_pin.sym} 3320 720 0 1 {name=l149 lab=platen}
 C {lab_pin.sym} 3280 750 0 0 {name=l150 lab=p1}
 C {lab_pin.sym} 3320 780 0 1 {name=l151 lab=vcmo}
 C {lab_pin.sym} 3320 750 0 1 {name=l152 lab=vss}
-T {both devices, so the plate sees the same injection in either phase} 3400 738 0 0 0.2 0.2 {}
+T {a transmission gate like SOn, so the plate is driven alike in both phases} 3400 738 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 900 0 0 {name=SRBn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 870 0 1 {name=l153 lab=vcmo}
 C {lab_pin.sym} 3280 900 0 0 {name=l154 lab=p1b}

@@ -15,24 +15,23 @@ Xbias   vdd     0       ibias   vbp     vbpc    vbnc    vbn     vcmi    vcmo    
 * Kicks: 1 pF held at 0 V, then switched onto the reference
 * ----------------------------------------------------------------------------
 
-*       name    time of the switch-over
-.param  kick_in = 200u  kick_out = 250u
-
+* Kicks at 200 us on vcmi and 250 us on vcmo, the times that the control
+* section measures from.
 Ckin    kin     0       1p
 Xholdi  kin     0       hin     hinb    vdd     0       sw
 Xkicki  kin     vcmi    kiin    kiinb   vdd     0       sw
-Vhin    hin     0       dc {vdd} pwl(0 0 100u {vdd} {kick_in-100n} {vdd} {kick_in-80n} 0)
-Vhinb   hinb    0       dc 0 pwl(0 0 {kick_in-100n} 0 {kick_in-80n} {vdd})
-Vkiin   kiin    0       dc 0 pwl(0 0 {kick_in} 0 {kick_in+20n} {vdd})
-Vkiinb  kiinb   0       dc {vdd} pwl(0 0 100u {vdd} {kick_in} {vdd} {kick_in+20n} 0)
+Vhin    hin     0       dc {vdd} pwl(0 0 100u {vdd} 199.90u {vdd} 199.92u 0)
+Vhinb   hinb    0       dc 0     pwl(0 0 199.90u 0 199.92u {vdd})
+Vkiin   kiin    0       dc 0     pwl(0 0 200u 0 200.02u {vdd})
+Vkiinb  kiinb   0       dc {vdd} pwl(0 0 100u {vdd} 200u {vdd} 200.02u 0)
 
 Ckout   kout    0       1p
 Xholdo  kout    0       hout    houtb   vdd     0       sw
 Xkicko  kout    vcmo    kiout   kioutb  vdd     0       sw
-Vhout   hout    0       dc {vdd} pwl(0 0 100u {vdd} {kick_out-100n} {vdd} {kick_out-80n} 0)
-Vhoutb  houtb   0       dc 0 pwl(0 0 {kick_out-100n} 0 {kick_out-80n} {vdd})
-Vkiout  kiout   0       dc 0 pwl(0 0 {kick_out} 0 {kick_out+20n} {vdd})
-Vkioutb kioutb  0       dc {vdd} pwl(0 0 100u {vdd} {kick_out} {vdd} {kick_out+20n} 0)
+Vhout   hout    0       dc {vdd} pwl(0 0 100u {vdd} 249.90u {vdd} 249.92u 0)
+Vhoutb  houtb   0       dc 0     pwl(0 0 249.90u 0 249.92u {vdd})
+Vkiout  kiout   0       dc 0     pwl(0 0 250u 0 250.02u {vdd})
+Vkioutb kioutb  0       dc {vdd} pwl(0 0 100u {vdd} 250u {vdd} 250.02u 0)
 
 .save v(vbp) v(vbpc) v(vbnc) v(vbn) v(vcmi) v(vcmo) i(vdd)
 

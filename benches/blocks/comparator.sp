@@ -3,15 +3,15 @@ comparator block testbench
 * comparator.sp  --  thresholds, delay, current and reset of comparator
 * ============================================================================
 
-.param triangle   = 25m
+.param triangle   = 20m
 .param swing      = 0.03
 .param step_start = 0
 .param step_rise  = 0
 .param step_hold  = 0
 .param step_fall  = 0
 .param reset_idle = 0
-.param reset_on   = 60m
-.param reset_off  = 65m
+.param reset_on   = 28m
+.param reset_off  = 32m
 
 Vdd     vdd     0       {vdd}
 Vss     vss     0       0
@@ -29,7 +29,8 @@ Xunit   vbn     vbn     vss     vss     sg13_lv_nmos w=1u l=2u ng=1 m=1
 
 * Each side is a triangle in series with a step source. The first run uses
 * the triangle alone, the second the steps alone, placed about the measured
-* thresholds.
+* thresholds. The triangle has a 2 ns top because ngspice reads a zero
+* pulse width as the whole run.
 Vcm     cm      0       0.5
 Vtrip   tri_p   cm      pulse({-swing} {swing} 0 {triangle/2-1n} {triangle/2-1n} 2n {triangle})
 Vtrin   tri_n   cm      pulse({swing} {-swing} 0 {triangle/2-1n} {triangle/2-1n} 2n {triangle})
@@ -54,26 +55,29 @@ Ctone   tone    0       10f
 
 .control
 
-* Thresholds from the triangle, second period
-tran 2u 70m 0 5u
+* Thresholds from the first triangle period
+* The time step is held to 0.5 us. With 5 us steps ngspice stopped at the
+* latch flip with "timestep too small" in about one mismatch sample in five.
+tran 2u 34m 0 0.5u
 let half = 0.5*v(vdd)[0]
 let input = v(inp) - v(inn)
-meas tran rise_v find input when v(tone)=$&half rise=2 > /dev/null
-meas tran fall_v find input when v(tone)=$&half fall=2 > /dev/null
-meas tran supply_a avg i(vdd) from=25m to=50m > /dev/null
-meas tran reset_high_v max v(tone) from=60.001m to=65m
+meas tran rise_v find input when v(tone)=$&half rise=1 > /dev/null
+meas tran fall_v find input when v(tone)=$&half fall=1 > /dev/null
+meas tran supply_a avg i(vdd) from=2m to=22m > /dev/null
+meas tran reset_high_v max v(tone) from=28.001m to=32m > /dev/null
+meas tran before_reset_v find v(tone) at=27.9m > /dev/null
 
 let vth_rise_mv = rise_v*1e3
 let vth_fall_mv = fall_v*1e3
 let hyst_mv     = vth_rise_mv - vth_fall_mv
 let offset_mv   = (vth_rise_mv + vth_fall_mv)/2
 let current_ua  = -supply_a*1e6
-print vth_rise_mv vth_fall_mv hyst_mv offset_mv current_ua
+print vth_rise_mv vth_fall_mv hyst_mv offset_mv current_ua before_reset_v reset_high_v
 
 * Delay for 10 mV overdrive
 * Reset holds the latch low until 20 us, with the input 10 mV inside the
-* rising threshold. The input then steps 10 mV past it, back inside the
-* falling threshold, and 10 mV past that.
+* rising threshold. At 50 us the input steps 10 mV past it, at 100 us back
+* inside the falling threshold and at 120 us 10 mV past that.
 let start = rise_v - 0.01
 let rise  = rise_v + 0.01
 let hold  = fall_v + 0.01

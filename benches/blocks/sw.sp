@@ -18,8 +18,8 @@ Vdrop   b_on    a_on    1m
 * Opening switch onto 0.25 pF at 0.5 V
 * ----------------------------------------------------------------------------
 
-* Both gates switch in 5 ns, a little faster than the clock generator's
-* outputs, so the injected charge is not understated.
+* Both gates switch in 5 ns, about as fast as the loaded outputs of clkgen,
+* so that less of the channel charge escapes to the source side.
 Xopen   a_inj   b_inj   en      enb     vdd     vss     sw
 Vsource a_inj   0       0.5
 Chold   b_inj   0       0.25p
@@ -39,17 +39,18 @@ Vlow    b_off   0       0.25
 .control
 dc Vsignal 0.15 0.85 0.005
 let ron_kohm = 1e-3/abs(i(vdrop))/1e3
-meas dc ron_max_kohm max ron_kohm
-meas dc ron_min_kohm min ron_kohm
+meas dc ron_max_kohm max ron_kohm > /dev/null
+meas dc ron_min_kohm min ron_kohm > /dev/null
+print ron_max_kohm ron_min_kohm
 
 op
 let leak_pa = abs(i(vlow))*1e12
 print leak_pa
 
 tran 1n 4u
-meas tran v_before find v(b_inj) at=0.9u
-meas tran v_after  find v(b_inj) at=3.5u
-let qinj_fc = (v_after - v_before)*0.25e-12/1e-15
+meas tran held_before find v(b_inj) at=0.9u > /dev/null
+meas tran held_after  find v(b_inj) at=3.5u > /dev/null
+let qinj_fc = (held_after - held_before)*0.25e-12/1e-15
 print qinj_fc
 .endc
 
