@@ -54,3 +54,24 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Recorded runs
+# ----------------------------------------------------------------------------
+# Each writes its whole printout, failures too, to doc/records/.
+
+records: record-passives record-cm
+
+record-passives: all
+	@mkdir -p doc/records
+	{ echo "Written by make record-passives: signoff sim of bench passives at each corner."; \
+	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) passives --corner $$corner; done; } \
+	  > doc/records/passives.txt 2>&1 || true
+	@cat doc/records/passives.txt
+
+record-cm: all
+	@mkdir -p doc/records
+	{ echo "Written by make record-cm: signoff sim of bench tone at ss_cold, source common mode 0.40 and 0.60 V."; \
+	  signoff sim $(CONFIG) tone --corner ss_cold --at vcm=0.4,0.6; } \
+	  > doc/records/source_cm.txt 2>&1 || true
+	@cat doc/records/source_cm.txt

@@ -53,7 +53,9 @@ it. A case marked open is also on the pending list that CI prints.
      - The bottom plates of the two input capacitors are shorted in the
        transfer phase. Switch budget 0.15 to 0.85 V.
      - make record-cm (tone at ss_cold with the input common mode at
-       0.40 and 0.60 V, first OTA input common mode printed)
+       0.40 and 0.60 V, first OTA input common mode printed), kept in
+       doc/records/source_cm.txt; open, because the whole-channel
+       transient does not complete yet
    * - R5
      - The passband window with equal termination half-delays and 60 dB
        of OTA gain is too narrow.
@@ -75,14 +77,18 @@ it. A case marked open is also on the pending list that CI prints.
      - medium
      - Iterations per clock are measured on the whole channel and each
        transient bench's time limit is set from them.
-     - the README's run-time table
+     - the README's run-time table: 350 iterations per clock with ideal
+       phases and 1,500 to 4,400 with the transistor clock generator;
+       open until a whole-channel run completes
    * - R8
      - The smoothing pole and the anti-alias stage miss their own
        attenuation at ff_hot.
      - medium
      - Smoothing pole 1.5 to 2.0 kHz, anti-alias poles near 2.0 kHz with
        at least 20 dB at 7.81 kHz at ff_hot.
-     - passives bench at every corner (make record-passives)
+     - passives bench at every corner (make record-passives, kept in
+       doc/records/passives.txt); the smoothing pole reads 1.36 kHz at
+       ss_cold, under its 1.5 kHz budget (failure notes, section 2)
    * - R9
      - A PMOS comparator pair at 0.50 V has no tail headroom at ss_cold.
      - rejected as stated
@@ -114,7 +120,9 @@ it. A case marked open is also on the pending list that CI prints.
        unity feedback and almost no load.
      - high
      - ota_loop runs all five positions in both clock phases with each
-       position's own capacitors and reports the worst margins.
+       position's own capacitors and reports the worst margins. The
+       worst is the I2 integrator holding in p1, with 58.1 deg of
+       common-mode and 78.9 deg of differential margin over the corners.
      - stability_dm and stability_cm rows
 
 2 Cases that hold

@@ -63,7 +63,7 @@ make test
 | `measure/` | edge-period and ripple-fit measurements used as bench post scripts |
 | `tests/` | tests of the measurements and the ratios; `tests/faults/` holds planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and failure notes |
+| `doc/` | design review table, failure notes and recorded runs (`doc/records/`, written by `make records`) |
 
 ## 5 Run time
 
