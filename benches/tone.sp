@@ -52,7 +52,5 @@ let ota1_input_cm_mv = input_cm_avg*1e3
 print ota1_input_cm_mv
 
 rusage traniter
-let clocks = 25.6m*8064
-print clocks
 .endc
 .end

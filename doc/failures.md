@@ -20,7 +20,7 @@ A condition-number limit of 1e9 let a decaying mode at the ripple frequency itse
 
 ## 5 Whole-channel transient stops in ngspice
 
-Every whole-channel transient (start-up, tone and ripple decks at tt) stops with "timestep too small" at a clock edge or at the release of reset, between 0.6 and 4.3 ms. The node that ngspice names (ibias, or inp after the deck's lines were reordered) is only the first node in its list that failed to converge, so the message does not locate the fault. The following were run on scratch copies of the start-up deck at tt and none completed 6 ms: reltol 1e-3 and 1e-4, chgtol 1e-16, abstol 1e-11 to 1e-13, gmin 1e-10 and 1e-13, vntol 1e-5 and 5e-5, rshunt 1e10 to 1e12, cshunt 1e-16 and 1e-15, itl4 50, trtol 1, 14 and 30, trap integration, the KLU solver, minbreak 1e-11, maximum steps of 0.5, 1 and 4 us, a 1 pF capacitor on ibias, decoupling on the bias lines, slower clock-generator drivers, a second clock-generator design with RC delays, a simpler bias cell, 50 kOhm in series with each phase line, a 10 uV offset between the two inputs, the OTA without its gain-boost amplifiers, and ideal stand-ins for the ladder switches, the comparator, the OTA's common-mode switches, or only the switches that join two capacitive nodes. Three scratch runs did complete 6 ms: ideal OTAs with every other block at transistor level, ideal stand-ins for every switch (ladder and OTA together) with every other block at transistor level, and the real channel with the kit's PSP gate-current switch (swigate) set to 0 in a copy of the model files. Switching the gate current off for either device type alone did not help. The cause is therefore in the PSP gate-current model's numerics in this circuit, which the sign-off cannot change because it supplies the kit's own models. The rows that need these runs are open. The block benches, which have no long switched-capacitor run, are not affected.
+Every whole-channel transient (start-up, tone and ripple decks at tt) stops with "timestep too small" at a clock edge or at the release of reset, between 0.6 and 4.3 ms. The node that ngspice names (ibias, or inp after the deck's lines were reordered) is only the first node in its list that failed to converge, so the message does not locate the fault. The following were run on scratch copies of the start-up deck at tt and none completed 6 ms: reltol 1e-3 and 1e-4, chgtol 1e-16, abstol 1e-11 to 1e-13, gmin 1e-10 and 1e-13, vntol 1e-5 and 5e-5, rshunt 1e10 to 1e12, cshunt 1e-16 and 1e-15, itl4 50, trtol 1, 14 and 30, trap integration, the KLU solver, minbreak 1e-11, maximum steps of 0.5, 1 and 4 us, a 1 pF capacitor on ibias, decoupling on the bias lines, slower clock-generator drivers, a second clock-generator design with RC delays, a simpler bias cell, 50 kOhm in series with each phase line, a 10 uV offset between the two inputs, the OTA without its gain-boost amplifiers, and ideal stand-ins for the ladder switches, the comparator, the OTA's common-mode switches, or only the switches that join two capacitive nodes. Three scratch runs did complete 6 ms: ideal OTAs with every other block at transistor level, ideal stand-ins for every switch (ladder and OTA together) with every other block at transistor level, and the real channel with the kit's PSP gate-current switch (swigate) set to 0 in a copy of the model files. Switching the gate current off for either device type alone did not help. The cause is therefore in the PSP gate-current model's numerics in this circuit, which the sign-off cannot change because it supplies the kit's own models. The configuration keeps reltol 1e-4, gear integration and chgtol 1e-16, the set with which the start-up and tone decks ran furthest (to 4.2 ms), although it roughly doubles the iterations per clock. The rows that need these runs are open. The block benches, which have no long switched-capacitor run, are not affected.
 
 ## 6 Common-mode sense held during reset
 
