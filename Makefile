@@ -2,15 +2,18 @@
 # Makefile  --  netlists, benches and tests of aitch-squelch
 # ============================================================================
 
-PDK_ROOT  ?= /opt/pdk
-XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# PDK_ROOT must come from the environment. Both are expanded late, so the
+# error stops only a recipe that runs xschem and other targets build without it.
+NO_PDK     = $(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+XSCHEMRC   = $(or $(PDK_ROOT),$(NO_PDK))/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
 CONFIG    := signoff/squelch.toml
 
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist ladder test tone signoff records record-cm record-passives clean
+.PHONY: all netlist ladder test tone signoff records record-cm record-passives clean \
+        nogate-models repro-stop
 
 all: netlist ladder
 
@@ -75,3 +78,29 @@ record-cm: all
 	  signoff sim $(CONFIG) tone --corner ss_cold --at vcm=0.4,0.6; } \
 	  > doc/records/source_cm.txt 2>&1 || true
 	@cat doc/records/source_cm.txt
+
+# ----------------------------------------------------------------------------
+# Diagnosis of transient stops
+# ----------------------------------------------------------------------------
+# Scratch models with the PSP gate current switched off (swigate 0). They
+# serve diagnosis only, never a signed-off figure, and stay under build/.
+
+NOGATE := build/nogate/models
+
+nogate-models: $(NOGATE)/.made
+
+$(NOGATE)/.made:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	rm -rf build/nogate
+	mkdir -p build/nogate
+	cp -r $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models $(NOGATE)
+	sed -i 's/swigate\( *\)= *1\.0/swigate\1= 0.0/' $(NOGATE)/sg13g2_moslv_parm.lib
+	@test "$$(grep -c 'swigate *= *0\.0' $(NOGATE)/sg13g2_moslv_parm.lib)" = 6 \
+	  || { echo "expected six sg13_lv model cards with swigate"; exit 1; }
+	touch $@
+
+repro-stop: nogate-models
+	@mkdir -p doc/records
+	{ echo "Written by make repro-stop: benches/repro/stop.sp at tt, trap, reltol 1e-3, rst_n released at 0.5 ms."; \
+	  scripts/repro_stop.sh; } > doc/records/repro_stop.txt 2>&1 || true
+	@cat doc/records/repro_stop.txt

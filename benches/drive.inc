@@ -1,12 +1,16 @@
 * ============================================================================
 * drive.inc  --  bias, clock and reset of the channel benches
 * ============================================================================
-* The supply ramps in 100 us and rst_n is released 0.5 ms later, at
-* trelease; each bench sets its own supply source and stop time.
+* The channel starts from its operating point at full supply with rst_n
+* low and is released at trelease, 4 us into a clock phase. Its clk pin
+* takes node clock of clock.inc.
 
-.param trelease = 600u
+.param trelease = 500u
 .param tclock   = {1/8064}
+.csparam release_time = {trelease}
+.csparam clock_period = {tclock}
 
-ibias    vdd ibias pwl(0 0 100u 1u)
-vclock   clk 0 pulse(0 {vdd} 0 20n 20n {tclock/2 - 20n} {tclock})
-vreset   rst_n 0 pwl(0 0 {trelease} 0 {trelease + 20n} {vdd})
+vsupply  rail    0 {vdd}
+ibias    vdd ibias 1u
+.include clock.inc
+vreset   rst_n   0 pwl(0 0 {trelease} 0 {trelease + 20n} {vdd})

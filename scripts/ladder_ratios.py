@@ -236,9 +236,15 @@ def fraction_side_um(fraction):
     return (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
 
 
-def split_units(value, least_fraction=0.12):
+def split_units(value, least_fraction=0.12, snap=1e-6):
     """Integer units plus one fractional unit; a small remainder is folded
     into a larger fractional unit so no plate falls under the kit's minimum."""
+    # Snap before the floor because a count of exactly one unit can come
+    # out as 0.9999999 on one host and 1.0000001 on another.
+    nearest = round(value)
+    if abs(value - nearest) <= snap:
+        return int(nearest), 0.0
+
     whole = int(math.floor(value))
     fraction = value - whole
     if fraction < 1e-3:

@@ -137,29 +137,27 @@ xcd5_n   cd5_botn  outn      p1   p1b  vdd vss sw
 xcd5_s   cd5_botp  cd5_botn  p2   p2b  vdd vss sw
 
 * ----------------------------------------------------------------------------
-* Reset: summing nodes to vcmi, outputs to vcmo
+* Reset: summing nodes to vcmi, each output pair shorted
 * ----------------------------------------------------------------------------
+* Each output pair is shorted, not tied to vcmo, and each OTA closes its
+* common-mode loop at DC in reset, so the outputs sit at vcmo from the
+* operating point on and no OTA pulls on the reference string.
 
-xr1sp    v1_sump vcmi rst rstb vdd vss sw
-xr1sn    v1_sumn vcmi rst rstb vdd vss sw
-xr1op    v1_outp vcmo rst rstb vdd vss sw
-xr1on    v1_outn vcmo rst rstb vdd vss sw
-xr2sp    i2_sump vcmi rst rstb vdd vss sw
-xr2sn    i2_sumn vcmi rst rstb vdd vss sw
-xr2op    i2_outp vcmo rst rstb vdd vss sw
-xr2on    i2_outn vcmo rst rstb vdd vss sw
-xr3sp    v3_sump vcmi rst rstb vdd vss sw
-xr3sn    v3_sumn vcmi rst rstb vdd vss sw
-xr3op    v3_outp vcmo rst rstb vdd vss sw
-xr3on    v3_outn vcmo rst rstb vdd vss sw
-xr4sp    i4_sump vcmi rst rstb vdd vss sw
-xr4sn    i4_sumn vcmi rst rstb vdd vss sw
-xr4op    i4_outp vcmo rst rstb vdd vss sw
-xr4on    i4_outn vcmo rst rstb vdd vss sw
-xr5sp    v5_sump vcmi rst rstb vdd vss sw
-xr5sn    v5_sumn vcmi rst rstb vdd vss sw
-xr5op    outp    vcmo rst rstb vdd vss sw
-xr5on    outn    vcmo rst rstb vdd vss sw
+xr1sp    v1_sump vcmi    rst rstb vdd vss sw
+xr1sn    v1_sumn vcmi    rst rstb vdd vss sw
+xr1o     v1_outp v1_outn rst rstb vdd vss sw
+xr2sp    i2_sump vcmi    rst rstb vdd vss sw
+xr2sn    i2_sumn vcmi    rst rstb vdd vss sw
+xr2o     i2_outp i2_outn rst rstb vdd vss sw
+xr3sp    v3_sump vcmi    rst rstb vdd vss sw
+xr3sn    v3_sumn vcmi    rst rstb vdd vss sw
+xr3o     v3_outp v3_outn rst rstb vdd vss sw
+xr4sp    i4_sump vcmi    rst rstb vdd vss sw
+xr4sn    i4_sumn vcmi    rst rstb vdd vss sw
+xr4o     i4_outp i4_outn rst rstb vdd vss sw
+xr5sp    v5_sump vcmi    rst rstb vdd vss sw
+xr5sn    v5_sumn vcmi    rst rstb vdd vss sw
+xr5o     outp    outn    rst rstb vdd vss sw
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -3,22 +3,117 @@
 # ============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import cap_array_sch  # noqa: E402
 import ladder_ratios  # noqa: E402
 
+DEVICE = re.compile(r"name=C(\w+)_([pn])([uf]) model=cap_cmim "
+                    r"w=([\d.]+)e-6 l=([\d.]+)e-6 m=(\d+)")
+LABEL = re.compile(r"^T \{(\w+) ([\d.]+) units\}", re.MULTILINE)
 
-def test_committed_array_matches_ratios():
-    committed = (ROOT / "xschem" / "cap_array.sch").read_text()
-    assert committed == cap_array_sch.schematic()
 
+# ----------------------------------------------------------------------------
+# Capacitor array against the ratios
+# ----------------------------------------------------------------------------
+
+def plate_f(width_um, length_um):
+    return (ladder_ratios.MIM_AREA_F_PER_UM2 * width_um * length_um
+            + 2 * ladder_ratios.MIM_EDGE_F_PER_UM * (width_um + length_um))
+
+
+def ratio_rows():
+    integ, caps, _, _ = ladder_ratios.scaled_ladder()
+    return [("CA_" + n, integ[n]) for n in ladder_ratios.NODES] + \
+        [(c["name"], c["value"]) for c in caps]
+
+
+def schematic_pieces():
+    text = (ROOT / "xschem" / "cap_array.sch").read_text()
+    pieces = {}
+    for name, half, piece, width, length, count in DEVICE.findall(text):
+        key = (name.upper(), half)
+        pieces.setdefault(key, {})[piece] = (float(width), float(length), int(count))
+    return pieces
+
+
+def ratio_pieces():
+    unit = ladder_ratios.rounded_side(ladder_ratios.unit_side_um())
+    pieces = {}
+    for name, value in ratio_rows():
+        whole, fraction, side, _ = ladder_ratios.realised(value)
+        for half in ("p", "n"):
+            entry = pieces.setdefault((name, half), {})
+            if whole:
+                entry["u"] = (round(unit, 3), round(unit, 3), whole)
+            if fraction:
+                entry["f"] = (round(side, 3), round(side, 3), 1)
+    return pieces
+
+
+def test_array_capacitances_match_ratios():
+    unit = ladder_ratios.rounded_side(ladder_ratios.unit_side_um())
+    unit_f = plate_f(unit, unit)
+    drawn = schematic_pieces()
+    assert sorted(drawn) == sorted(ratio_pieces())
+    for name, value in ratio_rows():
+        _, _, _, built = ladder_ratios.realised(value)
+        for half in ("p", "n"):
+            total = sum(count * plate_f(width, length)
+                        for width, length, count in drawn[(name, half)].values())
+            assert math.isclose(total, built * unit_f, rel_tol=1e-6), (name, half)
+
+
+def test_array_splits_units_as_the_ratios_do():
+    assert schematic_pieces() == ratio_pieces()
+
+
+def test_array_labels_match_printed_units():
+    text = (ROOT / "xschem" / "cap_array.sch").read_text()
+    labels = {name: float(units) for name, units in LABEL.findall(text)}
+    assert labels == {name: round(value, 4) for name, value in ratio_rows()}
+
+
+# ----------------------------------------------------------------------------
+# Whole and fractional units
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, whole", [(2.9999999, 3), (3.0000001, 3),
+                                          (1 - 1e-9, 1), (1 + 1e-9, 1),
+                                          (3.0, 3)])
+def test_split_snaps_counts_near_an_integer(value, whole):
+    assert ladder_ratios.split_units(value) == (whole, 0.0)
+
+
+def test_split_keeps_a_fraction_far_from_an_integer():
+    whole, fraction = ladder_ratios.split_units(2.5)
+    assert whole == 2
+    assert math.isclose(fraction, 0.5)
+
+
+def test_split_folds_a_small_remainder_into_the_fraction():
+    whole, fraction = ladder_ratios.split_units(3.05)
+    assert whole == 2
+    assert math.isclose(fraction, 1.05)
+
+
+def test_smallest_capacitor_of_each_node_is_one_whole_unit():
+    integ, caps, _, _ = ladder_ratios.scaled_ladder()
+    for node in ladder_ratios.NODES:
+        smallest = min([integ[node]] + [c["value"] for c in caps if c["into"] == node])
+        assert ladder_ratios.split_units(smallest) == (1, 0.0), node
+
+
+# ----------------------------------------------------------------------------
+# Ladder response
+# ----------------------------------------------------------------------------
 
 def test_slowest_mode_is_the_high_q_pair():
     integ, caps, _, _ = ladder_ratios.scaled_ladder()

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Written by scripts/cap_array_sch.py from the ratios that scripts/ladder_ratios.py prints. Do not edit by hand.} -400 -400 0 0 0.3 0.3 {}
+T {Capacitances typed from the table that scripts/ladder_ratios.py prints; tests/test_ladder.py holds the two equal.} -400 -400 0 0 0.3 0.3 {}
 T {Unit 250 fF, cap_cmim 12.855 um square; each capacitor is whole units (m) plus one fractional unit} -400 -370 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=v1_sump}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=v1_sumn}

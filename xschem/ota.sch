@@ -284,17 +284,29 @@ C {lab_pin.sym} 3280 1200 0 0 {name=l162 lab=p1}
 C {lab_pin.sym} 3320 1230 0 1 {name=l163 lab=vcmo}
 C {lab_pin.sym} 3320 1200 0 1 {name=l164 lab=vss}
 T {as SSn} 3400 1188 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -1050 0 0 {name=SRST l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 -1080 0 1 {name=l165 lab=sense}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -1050 0 0 {name=SRSTp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -1080 0 1 {name=l165 lab=outp}
 C {lab_pin.sym} 4180 -1050 0 0 {name=l166 lab=rst}
-C {lab_pin.sym} 4220 -1020 0 1 {name=l167 lab=vcmo}
+C {lab_pin.sym} 4220 -1020 0 1 {name=l167 lab=sense}
 C {lab_pin.sym} 4220 -1050 0 1 {name=l168 lab=vss}
-T {holds the sensing node at vcmo in reset} 4300 -1062 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -900 0 0 {name=SRSTB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 -930 0 1 {name=l169 lab=vcmo}
+T {closes the common-mode loop at DC in reset, so the operating point is defined} 4300 -1062 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -900 0 0 {name=SRSTBp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -930 0 1 {name=l169 lab=sense}
 C {lab_pin.sym} 4180 -900 0 0 {name=l170 lab=rstb}
-C {lab_pin.sym} 4220 -870 0 1 {name=l171 lab=sense}
+C {lab_pin.sym} 4220 -870 0 1 {name=l171 lab=outp}
 C {lab_pin.sym} 4220 -900 0 1 {name=l172 lab=vdd}
-T {as SRST} 4300 -912 0 0 0.2 0.2 {}
+T {as SRSTp} 4300 -912 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 -750 0 0 {name=SRSTn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -780 0 1 {name=l173 lab=outn}
+C {lab_pin.sym} 4180 -750 0 0 {name=l174 lab=rst}
+C {lab_pin.sym} 4220 -720 0 1 {name=l175 lab=sense}
+C {lab_pin.sym} 4220 -750 0 1 {name=l176 lab=vss}
+T {as SRSTp} 4300 -762 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -600 0 0 {name=SRSTBn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 -630 0 1 {name=l177 lab=sense}
+C {lab_pin.sym} 4180 -600 0 0 {name=l178 lab=rstb}
+C {lab_pin.sym} 4220 -570 0 1 {name=l179 lab=outn}
+C {lab_pin.sym} 4220 -600 0 1 {name=l180 lab=vdd}
+T {as SRSTp} 4300 -612 0 0 0.2 0.2 {}
 T {ota_loop injects at topp and topn and reads ctrl, sense and the gm of MP1 and MP2:
 these names must not change.} -1100 -500 0 0 0.2 0.2 {}

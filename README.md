@@ -59,7 +59,7 @@ make test
 | `xschem/` | leaf cells (aa_filter, cap_array, sw, ota, clkgen, smooth, comparator, bias) |
 | `spice/` | hand-written levels above them (ladder, squelch) |
 | `benches/` | ngspice decks; `benches/blocks/` holds the block benches |
-| `scripts/` | ladder ratio computation and the generator of `xschem/cap_array.sch` |
+| `scripts/` | ladder ratio computation, whose table is typed by hand into `xschem/cap_array.sch` |
 | `measure/` | edge-period and ripple-fit measurements used as bench post scripts |
 | `tests/` | tests of the measurements and the ratios; `tests/faults/` holds planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
