@@ -13,7 +13,7 @@ CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist ladder test tone signoff records record-cm record-passives clean \
-        nogate-models repro-stop
+        nogate-models repro-stop standin record-rshunt record-reltol
 
 all: netlist ladder
 
@@ -72,6 +72,31 @@ record-passives: all
 	  > doc/records/passives.txt 2>&1 || true
 	@cat doc/records/passives.txt
 
+# Solver-option records. The tone deck stops on the kit's models (failure
+# notes, section 5), so both sides of each comparison run as the stand-in,
+# with the gate current off, through scripts/standin.py.
+
+OPTIONS = $(shell sed -n 's/^options *= *"\(.*\)"/\1/p' $(CONFIG))
+
+record-rshunt: all nogate-models
+	@mkdir -p doc/records
+	{ echo "Written by make record-rshunt: tone at tt on the gate-current-off models, with rshunt=1e12 as configured and with 1e13."; \
+	  $(PYTHON) scripts/standin.py --benches tone --corners tt --out build/record/rshunt12 & \
+	  $(PYTHON) scripts/standin.py --benches tone --corners tt --out build/record/rshunt13 \
+	    --options "$(subst rshunt=1e12,rshunt=1e13,$(OPTIONS))" > build/record/rshunt13.txt & \
+	  wait; cat build/record/rshunt13.txt; } > doc/records/rshunt.txt 2>&1 || true
+	@cat doc/records/rshunt.txt
+
+record-reltol: all nogate-models
+	@mkdir -p doc/records build/record
+	{ echo "Written by make record-reltol: tone and supply_ripple at tt on the gate-current-off models, as configured and with reltol=1e-4 and the default abstol."; \
+	  $(PYTHON) scripts/standin.py --benches tone supply_ripple --corners tt --out build/record/configured \
+	    > build/record/configured.txt & \
+	  $(PYTHON) scripts/standin.py --benches tone supply_ripple --corners tt --out build/record/reltol4 \
+	    --options "$(subst abstol=1e-10 ,,$(subst reltol=1e-3,reltol=1e-4,$(OPTIONS)))" > build/record/reltol4.txt & \
+	  wait; cat build/record/configured.txt build/record/reltol4.txt; } > doc/records/reltol.txt 2>&1 || true
+	@cat doc/records/reltol.txt
+
 record-cm: all
 	@mkdir -p doc/records
 	{ echo "Written by make record-cm: signoff sim of bench tone at ss_cold, source common mode 0.40 and 0.60 V."; \
@@ -99,8 +124,16 @@ $(NOGATE)/.made:
 	  || { echo "expected six sg13_lv model cards with swigate"; exit 1; }
 	touch $@
 
+# The channel rows' stand-in while the kit's models stop ngspice: the tone,
+# startup and supply_ripple decks at every corner with the gate current off.
+standin: all nogate-models
+	@mkdir -p doc/records
+	{ echo "Written by make standin: scripts/standin.py, every channel deck at every corner on the scratch models with the PSP gate current off (swigate 0). Stand-in figures, not signed off."; \
+	  $(PYTHON) scripts/standin.py; } > doc/records/standin.txt 2>&1 || true
+	@cat doc/records/standin.txt
+
 repro-stop: nogate-models
 	@mkdir -p doc/records
-	{ echo "Written by make repro-stop: benches/repro/stop.sp at tt, trap, reltol 1e-3, rst_n released at 0.5 ms."; \
+	{ echo "Written by make repro-stop: benches/repro/reset.sp (trap, rst_n released at 0.5 ms) and benches/repro/edge.sp (gear, 1.3 ms) at tt."; \
 	  scripts/repro_stop.sh; } > doc/records/repro_stop.txt 2>&1 || true
 	@cat doc/records/repro_stop.txt

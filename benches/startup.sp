@@ -17,7 +17,11 @@ startup: supply ramp from zero with clock and bias running
 * Ramped rail, bias, and clock and reset through inverters on the rail
 * ----------------------------------------------------------------------------
 * Two inverters of kit devices on the ramping rail drive clk and rst_n, so
-* that no input of the channel rises above its own supply.
+* that no input of the channel rises above its own supply. The ramp is
+* straight but listed in 20 segments: each corner is a breakpoint, which
+* keeps the solver's steps short while the clock generator's latch resolves
+* at a few hundred millivolts of supply (a single 100 us segment stopped at
+* 20 us at tt).
 
 .subckt bench_buffer in out vdd vss
 xn1  mid in  vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -26,7 +30,13 @@ xn2  out mid vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp2  out mid vdd vdd sg13_lv_pmos w=1u   l=0.13u
 .ends
 
-vsupply  vdd   0 pwl(0 0 {tramp} {vdd})
+vsupply  vdd   0 pwl(
++ 0 0 {1*tramp/20} {1*vdd/20} {2*tramp/20} {2*vdd/20} {3*tramp/20} {3*vdd/20}
++ {4*tramp/20} {4*vdd/20} {5*tramp/20} {5*vdd/20} {6*tramp/20} {6*vdd/20} {7*tramp/20} {7*vdd/20}
++ {8*tramp/20} {8*vdd/20} {9*tramp/20} {9*vdd/20} {10*tramp/20} {10*vdd/20} {11*tramp/20} {11*vdd/20}
++ {12*tramp/20} {12*vdd/20} {13*tramp/20} {13*vdd/20} {14*tramp/20} {14*vdd/20} {15*tramp/20} {15*vdd/20}
++ {16*tramp/20} {16*vdd/20} {17*tramp/20} {17*vdd/20} {18*tramp/20} {18*vdd/20} {19*tramp/20} {19*vdd/20}
++ {20*tramp/20} {20*vdd/20})
 ibias    vdd   ibias pwl(0 0 {tramp} 1u)
 .include clock.inc
 vreset   reset 0 pwl(0 0 {trelease} 0 {trelease + 20n} {vdd})
@@ -74,23 +84,35 @@ let worst34 = (error3 + error4 + abs(error3 - error4))/2
 let worst14 = (worst12 + worst34 + abs(worst12 - worst34))/2
 let worst   = (worst14 + error5 + abs(worst14 - error5))/2
 
-* The first point is forced outside the band so that the last crossing
-* always exists; a channel that never settles crosses at tstop or not at all.
-let worst[0] = 1
-meas tran settle when worst=0.02 fall=last
-let settle_ms = settle*1e3
-print settle_ms
-let worst[0] = 1
-meas tran settle_tight when worst=0.01 fall=last
-let settle_10mv_ms = settle_tight*1e3
-print settle_10mv_ms
+* The error is read 1 us before every clock edge, where each phase has
+* settled; the switching spikes at the edges themselves are not judged.
+* Settling is the first such instant after the last one outside the band,
+* and a channel whose last instant is outside has not settled.
+let last_time   = time[length(time)-1]
+let last_out    = 0
+let last_out_10 = 0
+let k = 1
+while k*clock_period/2 < last_time
+  let probe = k*clock_period/2 - 1e-6
+  unlet sample
+  meas tran sample find worst at=$&probe > /dev/null
+  if sample > 0.02
+    let last_out = probe
+  end
+  if sample > 0.01
+    let last_out_10 = probe
+  end
+  let k = k + 1
+end
+let settle_ms      = (last_out + clock_period/2)*1e3
+let settle_10mv_ms = (last_out_10 + clock_period/2)*1e3
+print settle_ms settle_10mv_ms
 
 * ----------------------------------------------------------------------------
 * References in reset against their running values
 * ----------------------------------------------------------------------------
 * The running value is the mean over the last clock period of the run.
 
-let last_time  = time[length(time)-1]
 let last_start = last_time - clock_period
 meas tran vcmo_running avg v(xdut.vcmo) from=$&last_start to=$&last_time
 meas tran vcmi_running avg v(xdut.vcmi) from=$&last_start to=$&last_time

@@ -45,7 +45,7 @@ cdecoder tone 0 5f
 run
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat v(tone) v(inp) v(inn) v(xdut.ladderp) v(xdut.laddern)
+wrdata tone.dat v(tone) v(vdd) v(inp) v(inn) v(xdut.ladderp) v(xdut.laddern)
 
 * supply power; ibias is drawn from vdd, so it is included
 let supply_power = -v(vdd)*i(vsupply)

@@ -9,7 +9,10 @@ The plan of the channel was reviewed before design work by reviewers who
 had only the requirements and the plan. They worked concrete cases through
 it by reading and by numeric computation on the elliptic prototype and its
 LDI ladder. A second review of the plan and the requirements, also by
-reading only, added cases S1 to S3. Each case is listed below with its
+reading only, added cases S1 to S3. The first-cut channel was then read
+as netlists and decks, with its failing runs reproduced on scratch copies
+(cases L1 to L8), and the plan as changed after it was read once more
+(cases H1 to H4). Each case is listed below with its
 severity, the fix or the reason for none, and the test or run that covers
 it. A case marked open is also on the pending list that CI prints.
 
@@ -124,6 +127,110 @@ it. A case marked open is also on the pending list that CI prints.
        worst is the I2 integrator holding in p1, with 58.1 deg of
        common-mode and 78.9 deg of differential margin over the corners.
      - stability_dm and stability_cm rows
+   * - L1
+     - A count of exactly one unit (CQ21) came out as 0.9999999 on one
+       host and 1.0000001 on another, so the array named the capacitor a
+       fraction on one and a unit on the other, and a test failed on a
+       clean clone.
+     - high
+     - Counts within 1e-6 of an integer snap to it before the split into
+       units and a fraction. The schematic writer is dropped; the array
+       schematic holds the values that the ratio script prints.
+     - tests/test_ladder.py (counts just under and just over an integer;
+       the schematic's capacitances against the script)
+   * - L2
+     - The channel's operating point at ss_cold failed under gmin and
+       source stepping, because nodes joined only by capacitors and open
+       switches have no DC path.
+     - high
+     - rshunt=1e12 in the configuration's options, with its reason.
+     - the operating point of every transient bench; make record-rshunt
+       compares the tone figures with 1e13
+   * - L3
+     - Whole-channel transients stopped with "timestep too small" at
+       reset release and at clock edges.
+     - high
+     - Three causes were found and cured: the first-cut reset (L4), a
+       clock source whose period wraps with a floor() that rounds down at
+       the 34th edge (the benches now list every clock corner), and
+       trapezoidal ringing of the PSP gate-resistance nodes (gear stays).
+       A fourth stands: with the kit's PSP gate current on, runs still
+       stop at clock edges or in the supply ramp, at instants that move
+       with every solver option, while every run with the gate current
+       off completes. The channel rows stay pending with a 'tool:'
+       reason and the stand-in records their figures.
+     - make repro-stop (doc/records/repro_stop.txt); make standin
+       (doc/records/standin.txt); failure notes, section 5
+   * - L4
+     - In reset the OTA held its common-mode sense node at vcmo, which
+       opened the common-mode loop; the output reset switches tied five
+       OTA outputs to the vcmo string, and vcmo fell to 0.06 V.
+     - high
+     - In reset each output pair is shorted and each output is switched
+       onto the OTA's own sense node, which closes the common-mode loop at
+       DC. The operating point in reset is then defined and the outputs
+       sit at vcmo from the start.
+     - startup prints vcmo in reset and vcmi before release against their
+       running values
+   * - L5
+     - The clock generator's RC ramps cost about 5,000 Newton iterations
+       per clock period on their own.
+     - high
+     - The generator is rebuilt from a NOR latch, long-channel inverter
+       pairs for the lead and hold delays, and sized drivers.
+     - clkgen_block prints gap, lead, edge, power and iterations per
+       clock; every channel bench prints iterations_per_clock
+   * - L6
+     - The start-up bench drove clk and rst_n at full supply while the
+       rail ramped.
+     - medium
+     - Both reach the channel through bench inverters of kit devices on
+       the ramping rail.
+     - startup bench
+   * - L7
+     - The Makefile defaulted PDK_ROOT to one machine's path.
+     - low
+     - PDK_ROOT comes from the environment; a missing one stops the
+       netlist build with a message.
+     - .ci/run on a clean clone
+   * - L8
+     - The first OTA's input common mode averaged 425 mV against a vcmi
+       of 277 mV in the first-cut tone run.
+     - high
+     - The reset of L4 and H2.
+     - tone prints ota1_input_cm_mv; startup prints the worst
+       summing-node common-mode error 1 ms after release
+   * - H1
+     - From the operating point the common-mode feedback's capacitor
+       islands hold what rshunt and leakage gave them, and the outputs
+       start near the upper rail.
+     - high
+     - The reset of L4 closes the common-mode loop at DC, so the outputs
+       start at vcmo; every transient bench prints each OTA's output
+       common-mode error at release.
+     - cm_release_mv_* of tone, supply_ripple and startup
+   * - H2
+     - A reset that shorts each integrating capacitor leaves the summing
+       nodes at vcmo, 0.20 to 0.25 V above vcmi.
+     - medium
+     - In reset each summing node is tied to vcmi and each output pair is
+       shorted while the common-mode feedback holds the outputs at vcmo.
+     - startup prints vcmi before release and the summing-node error
+   * - H3
+     - A stimulus running before release leaves up to 0.42 V on the
+       anti-alias RC while the model starts from zero.
+     - medium
+     - The tone and interferer start at release from zero phase and rest
+       at their common mode before it.
+     - tone bench; model_match, open until the model
+   * - H4
+     - At 800 iterations per clock the plan's CPU table was short by a
+       fifth.
+     - medium
+     - Budget of 600 iterations per clock at every corner; every channel
+       bench prints iterations_per_clock.
+     - README run-time section; the budget is missed (failure notes,
+       section 16)
 
 2 Cases that hold
 =================

@@ -1,15 +1,19 @@
 #!/usr/bin/env bash
 # ============================================================================
-# repro_stop.sh  --  reset-time transient stop, four runs at tt
+# repro_stop.sh  --  transient stops of the channel, reproduced at tt
 # ============================================================================
-# Runs benches/repro/stop.sp on the ladder as it is and with the first-cut
-# reset restored, each with the kit's models and with the scratch models
-# whose gate current is off. Prints one line a run.
+# Two reproductions, each run with the kit's models and with the scratch
+# models whose gate current is off:
+#   reset  benches/repro/reset.sp on the ladder as it is and with the
+#          first-cut reset restored;
+#   edge   benches/repro/edge.sp on the whole channel, with the default
+#          absolute current tolerance and with abstol=1e-10.
+# Prints one line a run.
 set -euo pipefail
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
 root=$(pwd)
-work=build/repro
+work=$root/build/repro
 kit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice
 rm -rf "$work"
 mkdir -p "$work"
@@ -18,60 +22,77 @@ mkdir -p "$work"
 # Netlists of both resets
 # ----------------------------------------------------------------------------
 
-for reset in present first_cut; do
-  source_tree=$work/$reset/tree
-  mkdir -p "$source_tree"
-  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C "$source_tree"
-  if [ "$reset" = first_cut ]; then
-    patch -s -p1 -d "$source_tree" < benches/repro/first_cut_reset.patch
+for tree in present first_cut; do
+  mkdir -p "$work/$tree"
+  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C "$work/$tree"
+  if [ "$tree" = first_cut ]; then
+    patch -s -p1 -d "$work/$tree" < benches/repro/first_cut_reset.patch
   fi
-  make -s -C "$source_tree" netlist > /dev/null
+  make -s -C "$work/$tree" netlist > /dev/null
 done
 
 # ----------------------------------------------------------------------------
-# Runs
+# Decks
 # ----------------------------------------------------------------------------
 
-for reset in present first_cut; do
-  for models in kit gate_off; do
-    run=$work/$reset/$models
-    mkdir -p "$run"
-    model_dir=$kit/models
-    [ "$models" = gate_off ] && model_dir=$root/build/nogate/models
-    {
-      for osdi in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $kit/osdi/$osdi.osdi"; done
-      echo "set num_threads=1"
-    } > "$run/.spiceinit"
-    {
-      echo "stop reproduction, $reset reset, $models models"
-      for lib in "MOSlv mos_tt" "MOShv mos_tt" "RES res_typ" "CAP cap_typ" "HBT hbt_typ" "DIO dio_tt"; do
-        set -- $lib
-        echo ".lib $model_dir/corner$1.lib $2"
-      done
-      echo ".temp 27"
-      echo ".param vdd=1.2"
-      cat "$work/$reset"/tree/build/netlist/*.spice
-      echo ".include $root/$work/$reset/tree/spice/ladder.spice"
-      tail -n +2 benches/repro/stop.sp
-    } > "$run/run.sp"
-    (cd "$run" && ngspice -b run.sp > run.log 2>&1 || true) &
+header() {  # models
+  local model_dir=$kit/models
+  [ "$1" = gate_off ] && model_dir=$root/build/nogate/models
+  for lib in "MOSlv mos_tt" "MOShv mos_tt" "RES res_typ" "CAP cap_typ" "HBT hbt_typ" "DIO dio_tt"; do
+    set -- $lib
+    echo ".lib $model_dir/corner$1.lib $2"
   done
-done
+  echo ".temp 27"
+  echo ".param vdd=1.2"
+}
+
+deck() {  # case tree models option
+  local run=$work/runs/$1_$2_$3_${4:-default}
+  mkdir -p "$run"
+  {
+    for osdi in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $kit/osdi/$osdi.osdi"; done
+    echo "set num_threads=1"
+  } > "$run/.spiceinit"
+  cp benches/clock.inc "$run/"
+  {
+    echo "stop reproduction: $1, $2 tree, $3 models, ${4:-default options}"
+    header "$3"
+    cat "$work/$2"/build/netlist/*.spice
+    echo ".include $work/$2/spice/ladder.spice"
+    if [ "$1" = edge ]; then
+      echo ".include $work/$2/spice/squelch.spice"
+      echo ".include $work/$2/benches/drive.inc"
+    fi
+    tail -n +2 "benches/repro/$1.sp" | sed "s/^\.option \(.*\)/.option \1 $4/"
+  } > "$run/run.sp"
+  (cd "$run" && ngspice -b run.sp > run.log 2>&1 || true) &
+}
+
+deck reset present   kit      ""
+deck reset present   gate_off ""
+deck reset first_cut kit      ""
+deck reset first_cut gate_off ""
+deck edge  present   kit      ""
+deck edge  present   gate_off ""
+deck edge  present   kit      abstol=1e-10
+deck edge  present   gate_off abstol=1e-10
 wait
 
-for reset in present first_cut; do
-  for models in kit gate_off; do
-    log=$work/$reset/$models/run.log
-    reached=$(sed -n 's/^last_time *= *//p' "$log")
-    iterations=$(sed -n 's/^Transient iterations *= *//p' "$log")
-    stop=$(grep -o 'Timestep too small; time = [^,]*' "$log" || true)
-    printf '%-10s reset, %-8s models: ' "$reset" "$models"
-    if [ -n "$stop" ]; then
-      echo "stopped (${stop}), ${iterations:-?} iterations"
-    elif [ -n "$reached" ]; then
-      echo "ran to ${reached} s, ${iterations:-?} iterations"
-    else
-      echo "no result, see $log"
-    fi
-  done
+# ----------------------------------------------------------------------------
+# Outcomes
+# ----------------------------------------------------------------------------
+
+for run in "$work"/runs/*; do
+  log=$run/run.log
+  reached=$(sed -n 's/^last_time *= *//p' "$log")
+  iterations=$(sed -n 's/^Transient iterations *= *//p' "$log")
+  stop=$(grep -o 'Timestep too small; time = [^,]*' "$log" || true)
+  printf '%-42s ' "$(basename "$run"):"
+  if [ -n "$stop" ]; then
+    echo "stopped (${stop}), ${iterations:-?} iterations"
+  elif [ -n "$reached" ]; then
+    echo "ran to ${reached} s, ${iterations:-?} iterations"
+  else
+    echo "no result, see $log"
+  fi
 done

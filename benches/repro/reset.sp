@@ -1,6 +1,6 @@
-stop: ladder, bias and bench phases from the operating point in reset
+reset: ladder, bias and bench phases from the operating point in reset
 * ============================================================================
-* stop.sp  --  reproduction of the reset-time transient stop
+* reset.sp  --  reproduction of the reset-time transient stop
 * ============================================================================
 * Included by scripts/repro_stop.sh after a header with the models, the
 * temperature, vdd and the leaf netlists.

@@ -20,11 +20,43 @@ A condition-number limit of 1e9 let a decaying mode at the ripple frequency itse
 
 ## 5 Whole-channel transient stops in ngspice
 
-Every whole-channel transient (start-up, tone and ripple decks at tt) stops with "timestep too small" at a clock edge or at the release of reset, between 0.6 and 4.3 ms. The node that ngspice names (ibias, or inp after the deck's lines were reordered) is only the first node in its list that failed to converge, so the message does not locate the fault. The following were run on scratch copies of the start-up deck at tt and none completed 6 ms: reltol 1e-3 and 1e-4, chgtol 1e-16, abstol 1e-11 to 1e-13, gmin 1e-10 and 1e-13, vntol 1e-5 and 5e-5, rshunt 1e10 to 1e12, cshunt 1e-16 and 1e-15, itl4 50, trtol 1, 14 and 30, trap integration, the KLU solver, minbreak 1e-11, maximum steps of 0.5, 1 and 4 us, a 1 pF capacitor on ibias, decoupling on the bias lines, slower clock-generator drivers, a second clock-generator design with RC delays, a simpler bias cell, 50 kOhm in series with each phase line, a 10 uV offset between the two inputs, the OTA without its gain-boost amplifiers, and ideal stand-ins for the ladder switches, the comparator, the OTA's common-mode switches, or only the switches that join two capacitive nodes. Three scratch runs did complete 6 ms: ideal OTAs with every other block at transistor level, ideal stand-ins for every switch (ladder and OTA together) with every other block at transistor level, and the real channel with the kit's PSP gate-current switch (swigate) set to 0 in a copy of the model files. Switching the gate current off for either device type alone did not help. The cause is therefore in the PSP gate-current model's numerics in this circuit, which the sign-off cannot change because it supplies the kit's own models. The configuration keeps reltol 1e-4, gear integration and chgtol 1e-16, the set with which the start-up and tone decks ran furthest (to 4.2 ms), although it roughly doubles the iterations per clock. The rows that need these runs are open. The block benches, which have no long switched-capacitor run, are not affected.
+Every whole-channel transient of the first cut stopped with "timestep too small" at the release of reset or at a clock edge. The node that ngspice names (always ibias here) is only the first node in its list that failed to converge, so the message does not locate the fault. The first session's scratch runs are summarised in the next paragraph; the runs of this issue follow it, one line each, all at tt from the operating point unless stated.
+
+The first session ran the start-up deck with reltol 1e-3 and 1e-4, chgtol 1e-16, abstol 1e-11 to 1e-13, gmin 1e-10 and 1e-13, vntol 1e-5 and 5e-5, rshunt 1e10 to 1e12, cshunt 1e-16 and 1e-15, itl4 50, trtol 1, 14 and 30, trap, KLU, minbreak 1e-11, maximum steps of 0.5, 1 and 4 us, and with several blocks replaced by ideal stand-ins; only ideal OTAs, ideal switches everywhere, or the kit's PSP gate current off (swigate 0) ran 6 ms.
+
+Runs of this issue, on scratch decks (one ngspice thread each):
+
+| Run | Outcome |
+|---|---|
+| One integrator (V1, its switches, OTA, bias, first-cut clkgen), 5 ms, gear, reltol 1e-4 | ran; 5,400 iterations per clock, most of them the clock generator |
+| Channel with bench phases (timed sources through kit inverters), first-cut reset, 2 ms, gear, reltol 1e-4 and 1e-3, tt and ss_cold | ran; 2,640 and 1,350 iterations per clock at tt |
+| The same, trap, reltol 1e-3 | stopped at 500.8 us, just after release |
+| The same, trap, gate current off (all six corner libraries from the scratch copy) | ran 1 ms |
+| Channel with bench phases, outputs shorted in reset but the OTA's sense node still held at vcmo | stopped at 66 us (trap) and 68 us (gear), in reset |
+| Ladder, bias and bench phases only, same reset | stopped at 68 us; ran with gate current off, with ideal bias voltages, with only vcmi and vcmo ideal, or with only the current biases ideal |
+| Same, saved waveforms | the operating point had every OTA output at 1.15 V, because the sense node sits where rshunt and leakage put it; at the first p2 edge the outputs slewed down and dragged vcmi to -0.14 V and vcmo to 0.10 V through the integrating capacitors |
+| Same with each output switched onto its OTA's sense node in reset (section 6) | ran 1 ms with trap and gear, gate current on; outputs within 9 mV of vcmo from the operating point on. Kept as the reset of the channel |
+| Whole channel with the rebuilt clock generator, gear, reltol 1e-3, 1.6 ms | stopped 10 ns into the tenth rising clock edge |
+| The same with trap, with reltol 1e-4 and chgtol 1e-16, with 2 ns clock edges, or with abstol 1e-9 and vntol 1e-5 | ran 1.6 ms |
+| Trap to 4.5 ms, at tt, and the tone and ripple decks at all three corners | stopped at 4.21627 ms, exactly 34 clock periods, at every corner and in both decks |
+| The same with the clock period 124.008 us, or with the clock delayed by 1 us | ran 4.5 ms |
+| The same with a repeating PWL clock | stopped at 4.21627 ms |
+| Saved waveforms of the trap stop | every PSP gate-resistance node and the phase lines alternated by 20 to 36 mV from step to step, undamped trapezoidal ringing of picosecond time constants under 4 us steps |
+| Start-up deck, trap | stopped at 20 us in the supply ramp; ran with gate current off, and with gear |
+| Tone deck, gear, every clock corner listed, reltol 1e-3 | stopped 40 ns after the tenth rising clock edge (1.24012 ms), while the hold delay resolved |
+| The same with gate current off | ran 1.3 ms, 13,573 iterations |
+| The same with itl4 100 | stopped at the same instant |
+| The same with abstol 1e-9 or 1e-10, with vntol 1e-5, with a 1 us step limit, or with reltol 1e-4 | ran 1.3 ms; abstol 1e-10 took 12,938 iterations |
+| The same with backward Euler (gear, maxord 1) | ran; with abstol 1e-10 added it stopped at 1.12574 ms |
+| Tone, supply_ripple and startup at all three corners, gear, abstol 1e-10 | supply_ripple at tt and ff_hot and startup at ff_hot ran whole; tone stopped at 7.85 ms (tt) and 5.27 ms (ff_hot), supply_ripple at 3.78 ms (ss_cold), startup at 58 and 71 us in the ramp (tt, ss_cold) |
+| Start-up deck, gear, abstol 1e-10, 150 us | stopped at 20 us; ran with the ramp listed in 20 segments, with a 0.5 us step limit, or with gate current off |
+| Start-up deck with the listed ramp, 8.1 ms, all three corners | ran at ff_hot; stopped at 58 us (tt) and 71 us (ss_cold) |
+
+Three causes were found and cured in the circuit or the bench: the first-cut reset (section 6), a repeating clock source that wraps at the 34th edge (section 14), and trapezoidal ringing, for which gear integration stays. A fourth is not cured: with the kit's gate current on, runs still stop at clock edges or in the supply ramp, at instants that move with every solver option, and no run with the gate current off has stopped. Three recorded attempts (the reset, the listed clock with gear and tolerance changes, and the segmented ramp) did not remove it, so the channel rows stand pending with a reason that starts with 'tool:'. The installed kit's MOS model is PSP 103.6, and the kit's maintainers later moved to PSP 103.8.2 to cure such convergence failures. The configuration keeps gear, reltol 1e-3 and abstol 1e-10, the set with which most runs completed, and `make standin` records the channel's figures with the gate current off. `make repro-stop` keeps both reproductions (doc/records/repro_stop.txt).
 
 ## 6 Common-mode sense held during reset
 
-The OTA connects its common-mode sense node to vcmo while rst is high, so that the feedback capacitors start from their references. This opens the common-mode loop during reset, and the ladder's output reset switches then carry the OTAs' common-mode error into vcmo, which fell to 0.06 V in reset in a scratch start-up run with ideal clock phases and recovered only 5.7 ms after the ramp. A fix that keeps the common-mode loop running through reset (the running switched-capacitor refresh already keeps the capacitors at their references) was tried in the same scratch run, but that run stopped at the release of reset for the reason of section 5, so it is not yet adopted.
+The first-cut OTA connected its common-mode sense node to vcmo while rst was high, which opened the common-mode loop, and the ladder's output reset switches tied every OTA output to vcmo. In the operating point the sense node then sat where rshunt and gate leakage put it, the outputs started near the upper rail, and the first clock edges dragged vcmo down (0.06 V in reset at ss_cold) and vcmi below ground. Each output is now switched onto the OTA's own sense node in reset, which closes the common-mode loop at DC through the error amplifier, and the ladder shorts each output pair. The operating point in reset is then defined, the integrating capacitors hold zero differential charge, and the outputs sit 7 to 10 mV below vcmo from the start (cm_release_mv of every transient bench).
 
 ## 7 OTA gain without boosting
 
@@ -48,4 +80,20 @@ The first comparator gave 7.8 mV of hysteresis instead of about 20 mV, because i
 
 ## 12 Clock generator delays and simulation cost
 
-The first starved-inverter delays gave 14 ns of lead and 24 ns of gap at tt. They are now 10 um and 20 um long with 10 by 10 um capacitors, which gives at least 120 ns and 247 ns at ff_hot (clkgen_block). On its own the generator costs about 5,000 Newton iterations per clock period at reltol 1e-4, most of the channel's cost, against about 350 for the rest of the channel with ideal phases.
+The first-cut generator made its gap and lead from starved inverters 10 um and 20 um long with 10 by 10 um capacitors, which ramp for hundreds of nanoseconds. It gave at least 120 ns of lead and 247 ns of gap at ff_hot, but on its own cost about 5,000 Newton iterations per clock period at reltol 1e-4, most of the channel's cost. It is replaced (section 13).
+
+## 13 Clock generator rebuilt from gate delays
+
+A NOR latch with minimum-length drivers alone gave 0.7 ns of gap and 1.1 ns of lead at ff_hot, against 10 ns and 5 ns. Each phase now has a lead delay of two inverters 4 um long, fed from the early line, and the latch input of the other phase waits for the late line through a hold delay of two inverters 6 um long; each delay is squared by a short inverter before it drives a line or the latch. The block bench reads 18.5 ns of gap, 7.0 ns of lead and 0.79 ns edges at ff_hot, 1.25 ns edges at ss_cold and 0.03 uW at tt (clkgen_block). Its edges are timed in a second run at a 2 MHz clock with a 20 ps step limit, because the solver's own steps at 8.064 kHz resolve a 1 ns edge only to a few nanoseconds. The generator still costs 790 to 1,040 Newton iterations per clock period on its own bench, against a budget of 150: each clock edge sets off about twelve switching events in sequence, and the solver spends about 90 accepted and 50 rejected steps on them. That budget is missed (section 16).
+
+## 14 Bench clock wrapping at the 34th edge
+
+With a pulse clock of period 1/8064 s, runs at every corner and in both the tone and ripple decks stopped at 4.21627 ms, exactly the 34th rising edge; a repeating PWL source stopped at the same instant, and a period of 124.008 us or a 1 us delay moved the stop away. Both sources place the time in the period with a floor(), which at that edge rounds down to the previous period, so no breakpoint is set at the end of the rising edge and the solver steps across it. The benches now take their clock from benches/clock.inc, a PWL that lists every corner up to 52 ms and is written by scripts/clock_pwl.py (tests/test_clock.py holds the two equal).
+
+## 15 Supply ramp taken in one step
+
+The start-up deck's straight 100 us ramp let the solver take 4 us steps while the clock generator's latch and the bias resolved at a few hundred millivolts of supply, and the run stopped at 20 us (tt). The same straight ramp is now listed in 20 segments, whose corners are breakpoints; in a 150 us scratch run it then completed with fewer iterations (2,168 against 2,428 with a 0.5 us step limit). The whole 8.1 ms runs still stopped later in the ramp at tt and ss_cold with the gate current on (section 5), and the listed ramp stays because it also serves the stand-in.
+
+## 16 Simulation cost over budget
+
+The budget is 600 Newton iterations per clock period on the whole channel at every corner. The channel reads 1,150 to 1,340 with the kit's models where a run completes (startup at ff_hot, supply_ripple at tt and ff_hot) and the stand-in figures of doc/records/standin.txt with the gate current off. The clock generator alone costs 790 to 1,040 on its own bench; with phases from timed sources the rest of the channel cost about 590 at reltol 1e-3. The budget is missed and recorded in the README's run-time section; each bench's time limit is set from the measured rate.
