@@ -19,24 +19,22 @@ def read_counts(path):
     if not path.is_file():
         raise MeasureError(f"{path}: no iteration record")
 
-    iterations = periods = None
+    found = {}
     for line in path.read_text().splitlines():
         if not line.strip():
             continue
-        found = ITERATIONS.match(line)
-        if found:
-            if iterations is not None:
-                raise MeasureError(f"{path}: two iteration counts")
-            iterations = int(found.group(1))
-            continue
-        found = PERIODS.match(line)
-        if found:
-            if periods is not None:
-                raise MeasureError(f"{path}: two clock-period counts")
-            periods = float(found.group(1))
-            continue
-        raise MeasureError(f"{path}: unread line {line!r}")
+        for name, pattern in (("iteration count", ITERATIONS), ("clock-period count", PERIODS)):
+            match = pattern.match(line)
+            if match:
+                if name in found:
+                    raise MeasureError(f"{path}: two {name}s")
+                found[name] = match.group(1)
+                break
+        else:
+            raise MeasureError(f"{path}: unread line {line!r}")
 
+    iterations = int(found["iteration count"]) if "iteration count" in found else None
+    periods = float(found["clock-period count"]) if "clock-period count" in found else None
     if iterations is None or periods is None:
         raise MeasureError(f"{path}: iteration count or clock periods missing")
     return iterations, periods

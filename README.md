@@ -13,44 +13,78 @@ aitch-squelch is the sub-audio channel of a land-mobile radio's signalling chip 
 
 ## 1 Status
 
-Every block of the channel is built at transistor level as a first cut and meets its own budget at the three corners on its block bench. The whole channel does not yet run through a transistor-level transient: ngspice stops with "timestep too small" within the first few milliseconds of the tone, start-up and ripple benches. A scratch run with the kit's PSP gate-current model switched off completed, which places the cause in that model's numerics in this circuit. The rows that need those runs are open in `signoff/pending`, and `doc/failures.md` records what was tried. The channel model, the decoder and the capacitor array's layout are not built yet.
+Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold. In reset each OTA closes its common-mode loop at DC and each output pair is shorted, so the channel starts from a defined operating point with its outputs at vcmo. The clock generator makes its non-overlap and early-phase lead from gate delays.
+
+The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" at clock edges or in the supply ramp of some runs, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:', and `make standin` records their figures on a scratch copy of the models with the gate current off. `make repro-stop` keeps the reproductions, and `doc/failures.md` (section 5) lists every run tried. The channel model, the decoder and the capacitor array's layout are not built yet.
 
 ## 2 Results
 
-The figures below come from `signoff sim signoff/squelch.toml BENCH --corner CORNER` on the schematic netlists (estimated wire loads, no extraction), except the ladder row, which is printed by `scripts/ladder_ratios.py` with ideal OTAs.
+The channel figures below are on the schematic netlists (estimated wire loads, no extraction). The first table gives the runs with the kit's models that complete, from `signoff sim signoff/squelch.toml BENCH --corner CORNER` with the configuration of this release, and the stand-in figures of `make standin` (doc/records/standin.txt), which are not signed off.
+
+| Row | Limit | Kit models, tt | ss_cold | ff_hot | Stand-in, tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| function_tt, function: period error from 10 to 25 ms (%) | 5 | stops at 7.85 ms | 1.02 | stops at 5.27 ms | 1.06 | 1.01 | 0.41 |
+| power (uW) | 150 at tt | stops at 7.85 ms | 44.4 | | 51.1 | 44.4 | 58.1 |
+| startup: output common mode within 20 mV (ms) | 5 | stops at 58 us | stops at 71 us | 0.12 | 0.12 | 0.12 | 0.12 |
+| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 (55 stretch at tt) | 98.3 | stops at 3.78 ms | 98.2 | 101.8 | 100.6 | 94.8 |
+| output common-mode error at release, worst OTA (mV) | 10 (plan) | -7.2 | -4.7 | -9.6 | -7.2 | -4.7 | -9.6 |
+| first OTA's input common mode, tone run (mV) | vcmi | | 297 | | 268 | 293 | 267 |
+| summing-node common mode against vcmi, 1 ms after release (mV) | | | | | -0.90 | -0.39 | 3.76 |
+| vcmo in reset and vcmi before release against running values (mV) | 10 (plan) | | | 0.03 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.01 |
+| Newton iterations per clock period (tone, startup, ripple) | 600 (plan) | 1,214 ripple | 1,417 tone | 1,154 startup, 1,337 ripple | 1,366, 1,319, 1,206 | 1,435, 1,489, 1,348 | 1,417, 1,317, 1,339 |
+
+The kit-model figures come from runs with abstol 1e-10 (the configuration), on the tone deck before its record gained the supply column, so the period error at ss_cold was read from that record with the supply taken as 1.08 V. Where a cell is empty the run stopped or does not print that figure.
+
+The block figures below come from the block benches at each corner (`signoff sim`), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Budget or limit |
 |---|---|---|---|---|---|
 | Ladder flatness 67 to 254.1 Hz (dB) | ratio script | 0.51 | | | 1.0 (specification, on the model) |
 | Ladder 150 Hz over 300 Hz (dB) | ratio script | 33.2 | | | 30 (specification, on the model) |
-| OTA differential phase margin, worst of 10 (deg) | ota_loop | 79.7 | 80.3 | 78.9 | 60 (specification) |
-| OTA common-mode phase margin, worst of 10 (deg) | ota_loop | 58.7 | 58.1 | 59.7 | 45 (specification) |
+| OTA differential phase margin, worst of 10 (deg) | ota_loop | 79.8 | 80.3 | 78.9 | 60 (specification) |
+| OTA common-mode phase margin, worst of 10 (deg) | ota_loop | 58.9 | 58.3 | 59.8 | 45 (specification) |
 | OTA DC gain, smallest (dB) | ota_loop | 73.0 | 76.3 | 68.5 | 60 |
 | OTA loaded unity-gain frequency, smallest (kHz) | ota_loop | 378 | 400 | 354 | 200 |
 | OTA supply current (uA) | ota_loop | 6.43 | 6.22 | 6.63 | 8 |
 | Bias current with ibias (uA) | bias_block | 8.92 | 8.63 | 9.25 | 12 |
 | vcmo / vcmi (V) | bias_block | 0.504 / 0.277 | 0.548 / 0.300 | 0.460 / 0.252 | 0.50 / 0.25 to 0.30 |
 | Switch on-resistance, worst 0.15 to 0.85 V (kOhm) | sw_block | 17.2 | 316 | 5.83 | 660 at ss_cold |
-| Clock non-overlap gap (ns) | clkgen_block | 306 | 432 | 247 | 100 at ff_hot |
-| Early-phase lead (ns) | clkgen_block | 150 | 214 | 121 | 50 at ff_hot |
+| Clock non-overlap gap (ns) | clkgen_block | 19.1 | 21.5 | 18.5 | 10 at ff_hot |
+| Early-phase lead (ns) | clkgen_block | 6.84 | 7.73 | 6.96 | 5 at ff_hot |
+| Phase edge, slowest 10 to 90 % (ns) | clkgen_block | 0.87 | 1.25 | 0.79 | 2 at ss_cold |
+| Clock generator power (uW) | clkgen_block | 0.03 | 0.02 | 0.18 | 2 |
+| Clock generator iterations per clock period | clkgen_block | 792 | 1,036 | 813 | 150 (missed) |
 | Comparator hysteresis (mV) | comparator_block | 21.8 | 18.6 | 25.0 | 15 to 30 |
 | Comparator delay, 10 mV overdrive (us) | comparator_block | 0.43 | 0.41 | 0.43 | 5 |
 | Anti-alias droop 67 to 254.1 Hz (dB) | passives | 0.136 | 0.189 | 0.096 | 0.2 at ss_cold |
 | Anti-alias attenuation at 7.81 kHz (dB) | passives | 23.1 | 25.8 | 20.2 | 20 at ff_hot |
 | Smoothing pole (kHz) | passives | 1.63 | 1.36 | 1.98 | 1.5 to 2.0 (missed at ss_cold) |
 | Smoothing attenuation at 8.064 kHz (dB) | passives | 14.1 | 15.6 | 12.4 | 12 |
-| Channel rows (function, power, start-up, supply rejection) | tone, startup, supply_ripple | not measured | not measured | not measured | see section 1 |
+
+The tone run of the stand-in at tt is plotted below (`scripts/plot_tone.py` from the run's own record).
+
+![Tone run at tt, stand-in](doc/tone_tt.png)
 
 ## 3 Set-up and use
 
-The project needs the tools of this machine kind (xschem, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. On a fresh machine these two commands do the whole set-up; the first builds the netlists and runs the tone bench at typical and prints its figures, the second runs the tests.
+The project needs the tools of this machine kind (xschem, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. `PDK_ROOT` must be set in the environment. On a fresh machine these two commands do the whole set-up; the first builds the netlists and runs the tone bench at typical and prints its figures, the second runs the tests.
 
 ```
 python3 -m pip install -r requirements.txt && make tone
 make test
 ```
 
-`make signoff` runs `signoff run signoff/squelch.toml` whole, as CI does from `.ci/run`, which also prints `signoff/pending`.
+`make signoff` runs `signoff run signoff/squelch.toml` whole, as CI does from `.ci/run`, which also prints `signoff/pending`. The following targets write records into `doc/records/`, failures included.
+
+| Target | Record |
+|---|---|
+| `make standin` | tone, startup and supply_ripple at every corner on the gate-current-off models (`standin.txt`) |
+| `make repro-stop` | the reset-time and clock-edge stops at tt, with and without gate current (`repro_stop.txt`) |
+| `make record-reltol` | tone and supply_ripple at tt with reltol 1e-3 and abstol 1e-10 against reltol 1e-4 (`reltol.txt`) |
+| `make record-rshunt` | tone at tt with rshunt 1e12 and 1e13 (`rshunt.txt`) |
+| `make records` | the passives at every corner and the tone at ss_cold with a source common mode of 0.40 and 0.60 V (`passives.txt`, `source_cm.txt`) |
+
+The scratch models of the first three are a copy of the kit's model files with `swigate` set to 0, made under `build/nogate` by `make nogate-models`; they are never committed and give no signed-off figure.
 
 ## 4 Layout of the repository
 
@@ -58,13 +92,13 @@ make test
 |---|---|
 | `xschem/` | leaf cells (aa_filter, cap_array, sw, ota, clkgen, smooth, comparator, bias) |
 | `spice/` | hand-written levels above them (ladder, squelch) |
-| `benches/` | ngspice decks; `benches/blocks/` holds the block benches |
-| `scripts/` | ladder ratio computation, whose table is typed by hand into `xschem/cap_array.sch` |
-| `measure/` | edge-period and ripple-fit measurements used as bench post scripts |
-| `tests/` | tests of the measurements and the ratios; `tests/faults/` holds planted faults |
+| `benches/` | ngspice decks and the listed bench clock (`clock.inc`); `benches/blocks/` holds the block benches and `benches/repro/` the stop reproductions |
+| `scripts/` | ladder ratios (typed by hand into `xschem/cap_array.sch`), the bench clock's writer, the stand-in and reproduction runners, the tone plot |
+| `measure/` | edge-period, ripple-fit and iteration-count measurements used as bench post scripts |
+| `tests/` | tests of the measurements, the ratios and the clock; `tests/faults/` holds planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, failure notes and recorded runs (`doc/records/`, written by `make records`) |
+| `doc/` | design review table, failure notes, recorded runs (`doc/records/`) and the tone plot |
 
 ## 5 Run time
 
-The plan assumed about 900 Newton iterations per clock period for the whole channel. Scratch runs of the start-up deck at tt measured about 350 iterations per clock with ideal phase sources at reltol 1e-3, and 1,500 to 4,400 with the transistor clock generator (reltol 1e-3 and 1e-4), about 2.5 to 3.4 ms of CPU per iteration. At 4,400 iterations per clock a 25 ms tone run takes about 45 minutes of CPU. The bench time limits stay at 30 minutes until a whole-channel run completes and the 8-core and 2-core times of a signoff run can be recorded.
+RUNTIME

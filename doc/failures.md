@@ -97,3 +97,7 @@ The start-up deck's straight 100 us ramp let the solver take 4 us steps while th
 ## 16 Simulation cost over budget
 
 The budget is 600 Newton iterations per clock period on the whole channel at every corner. The channel reads 1,150 to 1,340 with the kit's models where a run completes (startup at ff_hot, supply_ripple at tt and ff_hot) and the stand-in figures of doc/records/standin.txt with the gate current off. The clock generator alone costs 790 to 1,040 on its own bench; with phases from timed sources the rest of the channel cost about 590 at reltol 1e-3. The budget is missed and recorded in the README's run-time section; each bench's time limit is set from the measured rate.
+
+## 17 Output common mode 10 mV below vcmo at ff_hot
+
+Every OTA's output common mode sits below vcmo by 4.7 mV at ss_cold, 7.2 mV at tt and 9.6 mV at ff_hot, in reset and in operation alike (cm_release_mv of every transient bench, stand-in and kit models agreeing). The error amplifier of the common-mode feedback returns its current through a diode to the top current sources, so the loop has no integrating node, and the output common mode must move until the amplifier's current split matches what the folded branches need. With roughly 15 uS of gm in each device of the error pair (0.5 uA in weak inversion, an estimate not simulated), a systematic mismatch of a few tenths of a microampere accounts for the error. The startup row's 20 mV band holds at every corner, but the 10 mV release criterion of the plan holds at ff_hot with 0.4 mV to spare, and settle_10mv_ms reads the whole run there because later samples cross 10 mV. Not mended yet: a larger error-pair current or a mirror ratio centred on the folded branches' need would halve it, and either change must be checked against the common-mode phase margin (58.3 deg worst).
