@@ -13,27 +13,29 @@ aitch-squelch is the sub-audio channel of a land-mobile radio's signalling chip 
 
 ## 1 Status
 
-Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold. In reset each OTA closes its common-mode loop at DC and each output pair is shorted, so the channel starts from a defined operating point with its outputs at vcmo. The clock generator makes its non-overlap and early-phase lead from gate delays.
+Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. In reset each OTA closes its common-mode loop at DC and each output pair is shorted, so the channel starts from a defined operating point with its outputs at vcmo. The clock generator makes its non-overlap and early-phase lead from gate delays.
 
 The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" at clock edges or in the supply ramp of some runs, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:', and `make standin` records their figures on a scratch copy of the models with the gate current off. `make repro-stop` keeps the reproductions, and `doc/failures.md` (section 5) lists every run tried. The channel model, the decoder and the capacitor array's layout are not built yet.
 
 ## 2 Results
 
-The channel figures below are on the schematic netlists (estimated wire loads, no extraction). The first table gives the runs with the kit's models that complete, from `signoff sim signoff/squelch.toml BENCH --corner CORNER` with the configuration of this release, and the stand-in figures of `make standin` (doc/records/standin.txt), which are not signed off.
+The channel figures below are on the schematic netlists (estimated wire loads, no extraction). The kit-model columns come from the `signoff run` of `.ci/run` on a clean clone of this release (8 cores, 2026-12-20), and the stand-in columns from `make standin` (doc/records/standin.txt), which is not signed off. "Stops" gives the instant at which ngspice stopped.
 
-| Row | Limit | Kit models, tt | ss_cold | ff_hot | Stand-in, tt | ss_cold | ff_hot |
+| Row or figure | Limit | Kit models, tt | ss_cold | ff_hot | Stand-in, tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | function_tt, function: period error from 10 to 25 ms (%) | 5 | stops at 7.85 ms | 1.02 | stops at 5.27 ms | 1.06 | 1.01 | 0.41 |
-| power (uW) | 150 at tt | stops at 7.85 ms | 44.4 | | 51.1 | 44.4 | 58.1 |
+| power (uW) | 150 at tt | stops at 7.85 ms | 44.4 | stops | 51.1 | 44.4 | 58.1 |
 | startup: output common mode within 20 mV (ms) | 5 | stops at 58 us | stops at 71 us | 0.12 | 0.12 | 0.12 | 0.12 |
-| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 (55 stretch at tt) | 98.3 | stops at 3.78 ms | 98.2 | 101.8 | 100.6 | 94.8 |
-| output common-mode error at release, worst OTA (mV) | 10 (plan) | -7.2 | -4.7 | -9.6 | -7.2 | -4.7 | -9.6 |
-| first OTA's input common mode, tone run (mV) | vcmi | | 297 | | 268 | 293 | 267 |
-| summing-node common mode against vcmi, 1 ms after release (mV) | | | | | -0.90 | -0.39 | 3.76 |
-| vcmo in reset and vcmi before release against running values (mV) | 10 (plan) | | | 0.03 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.01 |
-| Newton iterations per clock period (tone, startup, ripple) | 600 (plan) | 1,214 ripple | 1,417 tone | 1,154 startup, 1,337 ripple | 1,366, 1,319, 1,206 | 1,435, 1,489, 1,348 | 1,417, 1,317, 1,339 |
+| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 98.3 | stops at 3.78 ms | 98.2 | 101.8 | 100.6 | 94.8 |
+| psrr_mismatch, four samples at tt (dB) | 40 | 49.7, stops at 11.1 ms, 52.7, 72.8 | | | not run | | |
+| psrr_stretch (dB) | 55 at tt, gates nothing | 98.3 | | | 101.8 | | |
+| output common-mode error at release, worst OTA (mV) | 10 (plan) | -7.2 (samples -1.8, -11.6, -10.2, 9.0) | -4.7 | -9.6 | -7.2 | -4.7 | -9.6 |
+| first OTA's input common mode, tone run (mV) | vcmi 277, 300, 252 | 276 to 7.85 ms | 297 | 267 to 5.27 ms | 268 | 293 | 267 |
+| summing-node common mode against vcmi, 1 ms after release (mV) | printed | stops | stops | 11.0 | -0.90 | -0.39 | 3.76 |
+| vcmo in reset / vcmi before release, against running values (mV) | 10 (plan) | stops | stops | 0.03 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.01 |
+| Newton iterations per clock period (tone, startup, supply_ripple) | 600 (plan) | ripple 1,214 | tone 1,417 | startup 1,154, ripple 1,337 | 1,366, 1,319, 1,206 | 1,435, 1,489, 1,348 | 1,417, 1,317, 1,339 |
 
-The kit-model figures come from runs with abstol 1e-10 (the configuration), on the tone deck before its record gained the supply column, so the period error at ss_cold was read from that record with the supply taken as 1.08 V. Where a cell is empty the run stopped or does not print that figure.
+With mismatch the output common-mode error at release reaches 11.6 mV in one sample, past the plan's 10 mV (failure notes, section 17). With the gate current on, the summing-node common mode at ff_hot sits 11 mV above vcmi 1 ms after release, against 3.8 mV with it off, because the input pair's gate current loads the summing nodes.
 
 The block figures below come from the block benches at each corner (`signoff sim`), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
 
@@ -101,4 +103,6 @@ The scratch models of the first three are a copy of the kit's model files with `
 
 ## 5 Run time
 
-RUNTIME
+The plan budgets 600 Newton iterations per clock period on the whole channel. The channel benches read 1,150 to 1,490 at every corner, on the kit's models where a run completes and on the stand-in, about twice the budget; the clock generator alone reads 790 to 1,040 on its own bench (failure notes, sections 13 and 16). Each transient bench's time limit is set from that rate: 60 minutes for tone, 45 for supply_ripple and 30 for startup. The longest run, tone at ss_cold, took 27.6 minutes.
+
+The `.ci/run` of this release on a clean clone took 1,837 s on 8 cores (build and tests under a minute, the spec group 1,656 s, the planted fault 166 s); one other ngspice run shared the machine for its first quarter hour. The 19 simulation runs of the spec group added up to 158 minutes, so the same run on 2 cores is estimated at about 80 minutes; it was not timed with `taskset -c 0,1`. Runs that stop end early, so a channel whose every run completes would add about 80 minutes of simulation, which puts the 2-core time near CI's two-hour limit.

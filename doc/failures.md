@@ -100,4 +100,10 @@ The budget is 600 Newton iterations per clock period on the whole channel at eve
 
 ## 17 Output common mode 10 mV below vcmo at ff_hot
 
-Every OTA's output common mode sits below vcmo by 4.7 mV at ss_cold, 7.2 mV at tt and 9.6 mV at ff_hot, in reset and in operation alike (cm_release_mv of every transient bench, stand-in and kit models agreeing). The error amplifier of the common-mode feedback returns its current through a diode to the top current sources, so the loop has no integrating node, and the output common mode must move until the amplifier's current split matches what the folded branches need. With roughly 15 uS of gm in each device of the error pair (0.5 uA in weak inversion, an estimate not simulated), a systematic mismatch of a few tenths of a microampere accounts for the error. The startup row's 20 mV band holds at every corner, but the 10 mV release criterion of the plan holds at ff_hot with 0.4 mV to spare, and settle_10mv_ms reads the whole run there because later samples cross 10 mV. Not mended yet: a larger error-pair current or a mirror ratio centred on the folded branches' need would halve it, and either change must be checked against the common-mode phase margin (58.3 deg worst).
+Every OTA's output common mode sits below vcmo by 4.7 mV at ss_cold, 7.2 mV at tt and 9.6 mV at ff_hot, in reset and in operation alike (cm_release_mv of every transient bench, stand-in and kit models agreeing). The error amplifier of the common-mode feedback returns its current through a diode to the top current sources, so the loop has no integrating node, and the output common mode must move until the amplifier's current split matches what the folded branches need. With roughly 15 uS of gm in each device of the error pair (0.5 uA in weak inversion, an estimate not simulated), a systematic mismatch of a few tenths of a microampere accounts for the error. The startup row's 20 mV band holds at every corner, but the 10 mV release criterion of the plan holds at ff_hot with 0.4 mV to spare, settle_10mv_ms reads the whole run there because later samples cross 10 mV, and the mismatch samples of supply_ripple at tt read -1.8, -11.6, -10.2 and 9.0 mV at release, two of them past 10 mV. Not mended yet: a larger error-pair current or a mirror ratio centred on the folded branches' need would halve it, and either change must be checked against the common-mode phase margin (58.3 deg worst).
+
+## 18 Solver tolerance against the supply-rejection figure
+
+The configuration runs at reltol 1e-3 with abstol 1e-10, against 1e-4 with the default abstol (make record-reltol, stand-in at tt). The tone figure moved from 1.0987 to 1.0555 %, 0.04 percentage points, inside the 0.1 % allowed. The supply rejection moved from 106.2 to 101.8 dB, 4.5 dB, against 0.5 dB allowed: the nominal channel is symmetric, so its output ripple is 0.12 to 0.20 uV on a 25 mV rail, the size of the solver's own error. The tolerance therefore misses that criterion, and is kept because 1e-4 costs 3,019 iterations per clock period against 1,366. Not yet run: the same comparison at reltol 3e-4, and on the mismatch samples, whose ripple lies well above that floor.
+
+The same record at rshunt 1e13 (make record-rshunt) moved the tone figure from 1.0555 to 1.0472 % and power not at all (51.099 uW), but the first OTA's average input common mode from 268.0 to 271.3 mV: 1 TOhm draws about 0.3 pA from each summing node, which the switched capacitors return only a little each clock. No row reads that figure.
