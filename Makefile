@@ -13,7 +13,7 @@ CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist ladder test tone signoff records record-cm record-passives clean \
-        nogate-models repro-stop standin record-rshunt record-reltol
+        nogate-models repro-stop standin plot-tone record-rshunt record-reltol
 
 all: netlist ladder
 
@@ -131,6 +131,12 @@ standin: all nogate-models
 	{ echo "Written by make standin: scripts/standin.py, every channel deck at every corner on the scratch models with the PSP gate current off (swigate 0). Stand-in figures, not signed off."; \
 	  $(PYTHON) scripts/standin.py; } > doc/records/standin.txt 2>&1 || true
 	@cat doc/records/standin.txt
+
+# The datasheet's tone plot, from the stand-in's own tone record at tt.
+plot-tone:
+	@test -f build/standin/tone_tt/tone.dat || { echo "no stand-in tone record: run make standin"; exit 1; }
+	$(PYTHON) scripts/plot_tone.py build/standin/tone_tt/tone.dat --out doc/tone_tt.png \
+	  --title "tone bench at tt, stand-in with the PSP gate current off (make standin)"
 
 repro-stop: nogate-models
 	@mkdir -p doc/records

@@ -63,7 +63,7 @@ The block figures below come from the block benches at each corner (`signoff sim
 | Smoothing pole (kHz) | passives | 1.63 | 1.36 | 1.98 | 1.5 to 2.0 (missed at ss_cold) |
 | Smoothing attenuation at 8.064 kHz (dB) | passives | 14.1 | 15.6 | 12.4 | 12 |
 
-The tone run of the stand-in at tt is plotted below (`scripts/plot_tone.py` from the run's own record).
+The tone run of the stand-in at tt is plotted below by `make plot-tone` (`scripts/plot_tone.py`, from the run's own record).
 
 ![Tone run at tt, stand-in](doc/tone_tt.png)
 
