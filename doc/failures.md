@@ -38,7 +38,7 @@ Runs of this issue, on scratch decks (one ngspice thread each):
 | Same with each output switched onto its OTA's sense node in reset (section 6) | ran 1 ms with trap and gear, gate current on; outputs within 9 mV of vcmo from the operating point on. Kept as the reset of the channel |
 | Whole channel with the rebuilt clock generator, gear, reltol 1e-3, 1.6 ms | stopped 10 ns into the tenth rising clock edge |
 | The same with trap, with reltol 1e-4 and chgtol 1e-16, with 2 ns clock edges, or with abstol 1e-9 and vntol 1e-5 | ran 1.6 ms |
-| Trap to 4.5 ms, at tt, and the tone and ripple decks at all three corners | stopped at 4.21627 ms, exactly 34 clock periods, at every corner and in both decks |
+| Trap to 4.5 ms at tt, and the tone and ripple decks at all three corners | stopped at 4.21627 ms, exactly 34 clock periods, in the ripple deck at every corner and in both decks at tt; the tone deck stopped earlier at ss_cold (2.79 ms) and ff_hot (1.15 ms) |
 | The same with the clock period 124.008 us, or with the clock delayed by 1 us | ran 4.5 ms |
 | The same with a repeating PWL clock | stopped at 4.21627 ms |
 | Saved waveforms of the trap stop | every PSP gate-resistance node and the phase lines alternated by 20 to 36 mV from step to step, undamped trapezoidal ringing of picosecond time constants under 4 us steps |
@@ -48,7 +48,7 @@ Runs of this issue, on scratch decks (one ngspice thread each):
 | The same with itl4 100 | stopped at the same instant |
 | The same with abstol 1e-9 or 1e-10, with vntol 1e-5, with a 1 us step limit, or with reltol 1e-4 | ran 1.3 ms; abstol 1e-10 took 12,938 iterations |
 | The same with backward Euler (gear, maxord 1) | ran; with abstol 1e-10 added it stopped at 1.12574 ms |
-| Tone, supply_ripple and startup at all three corners, gear, abstol 1e-10 | supply_ripple at tt and ff_hot and startup at ff_hot ran whole; tone stopped at 7.85 ms (tt) and 5.27 ms (ff_hot), supply_ripple at 3.78 ms (ss_cold), startup at 58 and 71 us in the ramp (tt, ss_cold) |
+| Tone, supply_ripple and startup at all three corners, gear, abstol 1e-10 | supply_ripple at tt and ff_hot and startup at ff_hot ran whole; tone stopped at 7.85 ms (tt) and 5.27 ms (ff_hot), supply_ripple at 3.78 ms (ss_cold), startup at 20 and 28 us in the ramp (tt, ss_cold), before the ramp was listed |
 | Start-up deck, gear, abstol 1e-10, 150 us | stopped at 20 us; ran with the ramp listed in 20 segments, with a 0.5 us step limit, or with gate current off |
 | Start-up deck with the listed ramp, 8.1 ms, all three corners | ran at ff_hot; stopped at 58 us (tt) and 71 us (ss_cold) |
 
@@ -88,7 +88,7 @@ A NOR latch with minimum-length drivers alone gave 0.7 ns of gap and 1.1 ns of l
 
 ## 14 Bench clock wrapping at the 34th edge
 
-With a pulse clock of period 1/8064 s, runs at every corner and in both the tone and ripple decks stopped at 4.21627 ms, exactly the 34th rising edge; a repeating PWL source stopped at the same instant, and a period of 124.008 us or a 1 us delay moved the stop away. Both sources place the time in the period with a floor(), which at that edge rounds down to the previous period, so no breakpoint is set at the end of the rising edge and the solver steps across it. The benches now take their clock from benches/clock.inc, a PWL that lists every corner up to 52 ms and is written by scripts/clock_pwl.py (tests/test_clock.py holds the two equal).
+With a pulse clock of period 1/8064 s and trapezoidal integration, the ripple deck at every corner and the tone deck at tt stopped at 4.21627 ms, exactly the 34th rising edge, as the first session's gear runs at reltol 1e-4 had; a repeating PWL source stopped at the same instant, and a period of 124.008 us or a 1 us delay moved the stop away. Both sources place the time in the period with a floor(), which at that edge rounds down to the previous period, so no breakpoint is set at the end of the rising edge and the solver steps across it. The benches now take their clock from benches/clock.inc, a PWL that lists every corner up to 52 ms and is written by scripts/clock_pwl.py (tests/test_clock.py holds the two equal).
 
 ## 15 Supply ramp taken in one step
 
