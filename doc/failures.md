@@ -88,7 +88,7 @@ A NOR latch with minimum-length drivers alone gave 0.7 ns of gap and 1.1 ns of l
 
 ## 14 Bench clock wrapping at the 34th edge
 
-With a pulse clock of period 1/8064 s and trapezoidal integration, the ripple deck at every corner and the tone deck at tt stopped at 4.21627 ms, exactly the 34th rising edge, as the first session's gear runs at reltol 1e-4 had; a repeating PWL source stopped at the same instant, and a period of 124.008 us or a 1 us delay moved the stop away. Both sources place the time in the period with a floor(), which at that edge rounds down to the previous period, so no breakpoint is set at the end of the rising edge and the solver steps across it. The benches now take their clock from benches/clock.inc, a PWL that lists every corner up to 52 ms and is written by scripts/clock_pwl.py (tests/test_clock.py holds the two equal).
+With a pulse clock of period 1/8064 s and trapezoidal integration, the ripple deck at every corner and the tone deck at tt stopped at 4.21627 ms, exactly the 34th rising edge, as the first session's gear runs at reltol 1e-4 had; a repeating PWL source stopped at the same instant, and a period of 124.008 us or a 1 us delay moved the stop away. Both sources place the time in the period with a floor(), which at that edge rounds down to the previous period, so no breakpoint is set at the end of the rising edge and the solver steps across it. Summing the periods in double precision, as the source does from breakpoint to breakpoint, gives the first such round-down at the 34th period. The benches now take their clock from benches/clock.inc, a PWL that lists every corner up to 52 ms and is written by scripts/clock_pwl.py (tests/test_clock.py holds the two equal).
 
 ## 15 Supply ramp taken in one step
 
