@@ -89,12 +89,15 @@ record-rshunt: all nogate-models
 
 record-reltol: all nogate-models
 	@mkdir -p doc/records build/record
-	{ echo "Written by make record-reltol: tone and supply_ripple at tt on the gate-current-off models, as configured and with reltol=1e-4 and the default abstol."; \
+	{ echo "Written by make record-reltol: tone and supply_ripple at tt on the gate-current-off models, as configured, with reltol=3e-4, and with reltol=1e-4 and the default abstol."; \
 	  $(PYTHON) scripts/standin.py --benches tone supply_ripple --corners tt --out build/record/configured \
 	    > build/record/configured.txt & \
+	  $(PYTHON) scripts/standin.py --benches tone supply_ripple --corners tt --out build/record/reltol3e4 \
+	    --options "$(subst reltol=1e-3,reltol=3e-4,$(OPTIONS))" > build/record/reltol3e4.txt & \
 	  $(PYTHON) scripts/standin.py --benches tone supply_ripple --corners tt --out build/record/reltol4 \
 	    --options "$(subst abstol=1e-10 ,,$(subst reltol=1e-3,reltol=1e-4,$(OPTIONS)))" > build/record/reltol4.txt & \
-	  wait; cat build/record/configured.txt build/record/reltol4.txt; } > doc/records/reltol.txt 2>&1 || true
+	  wait; cat build/record/configured.txt build/record/reltol3e4.txt build/record/reltol4.txt; } \
+	  > doc/records/reltol.txt 2>&1 || true
 	@cat doc/records/reltol.txt
 
 record-cm: all

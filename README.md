@@ -82,7 +82,7 @@ make test
 |---|---|
 | `make standin` | tone, startup and supply_ripple at every corner on the gate-current-off models (`standin.txt`) |
 | `make repro-stop` | the reset-time and clock-edge stops at tt, with and without gate current (`repro_stop.txt`) |
-| `make record-reltol` | tone and supply_ripple at tt with reltol 1e-3 and abstol 1e-10 against reltol 1e-4 (`reltol.txt`) |
+| `make record-reltol` | tone and supply_ripple at tt with reltol 1e-3 and abstol 1e-10 against 3e-4 and against 1e-4 (`reltol.txt`) |
 | `make record-rshunt` | tone at tt with rshunt 1e12 and 1e13 (`rshunt.txt`) |
 | `make records` | the passives at every corner and the tone at ss_cold with a source common mode of 0.40 and 0.60 V (`passives.txt`, `source_cm.txt`) |
 

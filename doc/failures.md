@@ -104,6 +104,6 @@ Every OTA's output common mode sits below vcmo by 4.7 mV at ss_cold, 7.2 mV at t
 
 ## 18 Solver tolerance against the supply-rejection figure
 
-The configuration runs at reltol 1e-3 with abstol 1e-10, against 1e-4 with the default abstol (make record-reltol, stand-in at tt). The tone figure moved from 1.0987 to 1.0555 %, 0.04 percentage points, inside the 0.1 % allowed. The supply rejection moved from 106.2 to 101.8 dB, 4.5 dB, against 0.5 dB allowed: the nominal channel is symmetric, so its output ripple is 0.12 to 0.20 uV on a 25 mV rail, the size of the solver's own error. The tolerance therefore misses that criterion, and is kept because 1e-4 costs 3,019 iterations per clock period against 1,366. Not yet run: the same comparison at reltol 3e-4, and on the mismatch samples, whose ripple lies well above that floor.
+The configuration runs at reltol 1e-3 with abstol 1e-10, against 1e-4 with the default abstol (make record-reltol, stand-in at tt). The tone figure moved from 1.0987 to 1.0555 %, 0.04 percentage points, inside the 0.1 % allowed. The supply rejection moved from 106.2 to 101.8 dB, 4.5 dB, against 0.5 dB allowed: the nominal channel is symmetric, so its output ripple is 0.12 to 0.20 uV on a 25 mV rail, the size of the solver's own error. At reltol 3e-4 the two figures read 1.0273 % and 103.7 dB, with the ripple's phase turned by half a turn, so no tolerance looser than 1e-4 resolves the nominal channel's ripple to 0.5 dB. The tolerance therefore misses that criterion, and 1e-3 is kept because 3e-4 and 1e-4 cost 2,142 and 3,019 iterations per clock period against 1,366. Not yet run: the comparison on the mismatch samples, whose ripple (49.7 to 72.8 dB of rejection) lies well above that floor.
 
 The same record at rshunt 1e13 (make record-rshunt) moved the tone figure from 1.0555 to 1.0472 % and power not at all (51.099 uW), but the first OTA's average input common mode from 268.0 to 271.3 mV: 1 TOhm draws about 0.3 pA from each summing node, which the switched capacitors return only a little each clock. No row reads that figure.
