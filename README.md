@@ -105,4 +105,4 @@ The scratch models of the first three are a copy of the kit's model files with `
 
 The plan budgets 600 Newton iterations per clock period on the whole channel. The channel benches read 1,150 to 1,490 at every corner, on the kit's models where a run completes and on the stand-in, about twice the budget; the clock generator alone reads 790 to 1,040 on its own bench (failure notes, sections 13 and 16). Each transient bench's time limit is set from that rate: 60 minutes for tone, 45 for supply_ripple and 30 for startup. The longest run, tone at ss_cold, took 27.6 minutes.
 
-The `.ci/run` of this release on a clean clone took 1,837 s on 8 cores (build and tests under a minute, the spec group 1,656 s, the planted fault 166 s); one other ngspice run shared the machine for its first quarter hour. The 19 simulation runs of the spec group added up to 158 minutes, so the same run on 2 cores is estimated at about 80 minutes; it was not timed with `taskset -c 0,1`. Runs that stop end early, so a channel whose every run completes would add about 80 minutes of simulation, which puts the 2-core time near CI's two-hour limit.
+The `.ci/run` of this release on a clean clone took 1,837 s on 8 cores (build and tests under a minute, the spec group 1,656 s, the planted fault 166 s); one other ngspice run shared the machine for its first quarter hour. The build and `signoff run` of the same release under `taskset -c 0,1` took 3,843 s on 2 cores (the spec group 3,597 s, the planted fault 244 s), with the same verdict. Runs that stop end early; a channel whose every run completed would add about 80 minutes of simulation, which puts the 2-core time near CI's two-hour limit.
