@@ -1,0 +1,209 @@
+# ============================================================================
+# test_array_ratios.py  --  ladder flatness from array capacitances
+# ============================================================================
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from measure import array_ratios
+from measure.waveform import MeasureError
+from scripts import ladder_ratios
+
+ROOT = Path(__file__).resolve().parents[1]
+DEVICE = re.compile(r"^XC(\w+)_([pn])[uf] (\S+) (\S+) cap_cmim")
+UNIT_F = 250e-15
+DESIGN_FLATNESS_DB = 0.512
+
+
+def design_halves(scale=None):
+    units = array_ratios.design_units()
+    scale = scale or {}
+    return {(name, half): units[name] * UNIT_F * scale.get((name, half), 1.0)
+            for name, half, _, _ in array_ratios.branch_table()}
+
+
+def table_of(halves, strays=()):
+    nets = {(name, half): (top, bottom)
+            for name, half, top, bottom in array_ratios.branch_table()}
+    table = {nets[key]: value for key, value in halves.items()}
+    table.update(strays)
+    return table
+
+
+def fake_array(path, halves, cross=None):
+    """cap_array of ideal capacitors; cross puts one branch half on the other line."""
+    ports = []
+    for _, _, top, bottom in array_ratios.branch_table():
+        for net in (top, bottom):
+            if net not in ports:
+                ports.append(net)
+    ports.append("vss")
+    lines = [f".subckt cap_array {' '.join(ports[:10])}",
+             f"+ {' '.join(ports[10:])}"]
+    for index, (name, half, top, bottom) in enumerate(array_ratios.branch_table()):
+        if (name, half) == cross:
+            bottom = bottom[:-1] + array_ratios.OPPOSITE[bottom[-1]]
+        lines.append(f"c{index} {top} {bottom} {halves[(name, half)]:.6e}")
+        lines.append(f"cs{index} {bottom} vss 20f")
+    lines.append(".ends")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_design_values_give_the_design_flatness():
+    found = array_ratios.figures(design_halves())
+    assert found["flatness_db"] == pytest.approx(DESIGN_FLATNESS_DB, abs=0.005)
+    assert found["attenuation_300_db"] == pytest.approx(33.21, abs=0.05)
+    assert found["ratio_error_pct"] < 1e-9
+    assert found["unit_ff"] == pytest.approx(250.0, rel=1e-9)
+
+
+def test_common_scale_leaves_the_figures():
+    doubled = {key: 2 * value for key, value in design_halves().items()}
+    found = array_ratios.figures(doubled)
+    assert found["flatness_db"] == pytest.approx(DESIGN_FLATNESS_DB, abs=0.005)
+    assert found["unit_ff"] == pytest.approx(500.0, rel=1e-9)
+
+
+def test_doubled_integrating_capacitor_spoils_the_flatness():
+    halves = design_halves({("CA_V3", "p"): 2.0, ("CA_V3", "n"): 2.0})
+    found = array_ratios.figures(halves)
+    assert found["flatness_db"] > 3.0
+    assert found["ratio_error_pct"] == pytest.approx(50.0, rel=1e-6)
+
+
+def test_one_half_moves_the_ladder_by_half_as_much():
+    one = array_ratios.figures(design_halves({("CQ12", "p"): 1.02}))
+    both = array_ratios.figures(design_halves({("CQ12", "p"): 1.01, ("CQ12", "n"): 1.01}))
+    assert one["flatness_db"] == pytest.approx(both["flatness_db"], abs=1e-9)
+    assert one["half_mismatch_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert both["half_mismatch_pct"] < 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Worst of several, in both orders
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(1.003, 1.001), (1.001, 1.003)])
+def test_worst_ratio_and_half_in_both_orders(first, second):
+    halves = design_halves({("CIN", "p"): first, ("CIN", "n"): first,
+                            ("CQ54", "p"): second, ("CQ54", "n"): second * 1.002})
+    found = array_ratios.figures(halves)
+    assert found["ratio_error_pct"] == pytest.approx(
+        max(first, second * 1.001) * 100 - 100, rel=1e-3)
+    assert found["half_mismatch_pct"] == pytest.approx(100 / 1.002 * 0.002, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(3e-15, 1e-15), (1e-15, 3e-15)])
+def test_largest_stray_in_both_orders(first, second):
+    table = table_of(design_halves(), {("v1_sump", "i2_outp"): first,
+                                        ("v3_sumn", "i4_outn"): second,
+                                        ("v1_topp", "i2_outp"): 9e-15})
+    assert array_ratios.stray_to_outputs(table) == pytest.approx(3e-15)
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_missing_branch_fails():
+    table = table_of(design_halves())
+    del table[("v1_sumn", "v3_outp")]
+    with pytest.raises(MeasureError, match="CC31 half n"):
+        array_ratios.branch_capacitances(table)
+
+
+def test_negative_branch_fails():
+    table = table_of(design_halves())
+    table[("v5_topp", "cd5_botp")] = -250e-15
+    with pytest.raises(MeasureError, match="not positive"):
+        array_ratios.branch_capacitances(table)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no capacitance lines"),
+    ("cap v1_sump v1_outp\n", "unread"),
+    ("cap v1_sump v1_outp abc\n", "not a number"),
+    ("cap v1_sump v1_outp nan\n", "not finite"),
+    ("cap v1_sump v1_outp 1e-13\ncap v1_sump v1_outp 1e-13\n", "twice"),
+])
+def test_garbled_printout_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        array_ratios.read_capacitances(text)
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no header"):
+        array_ratios.main(["--header", str(tmp_path / "none.lib"),
+                           "--netlist", str(tmp_path / "none.spice"), "--dir", str(tmp_path)])
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a b\nc1 a b 1p\n.ends\n")
+    with pytest.raises(MeasureError, match="no subcircuit cap_array"):
+        array_ratios.subckt_ports(netlist)
+
+
+# ----------------------------------------------------------------------------
+# Whole run in ngspice
+# ----------------------------------------------------------------------------
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="no ngspice")
+
+
+@needs_ngspice
+def test_ngspice_reads_the_design_back(tmp_path, capsys):
+    header = tmp_path / "header.lib"
+    header.write_text("* no models needed\n")
+    fake_array(tmp_path / "cap_array.spice", design_halves())
+    array_ratios.main(["--header", str(header), "--netlist", str(tmp_path / "cap_array.spice"),
+                       "--dir", str(tmp_path / "run")])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["flatness_db"]) == pytest.approx(DESIGN_FLATNESS_DB, abs=0.005)
+    assert float(printed["unit_ff"]) == pytest.approx(250.0, rel=1e-4)
+    assert float(printed["stray_to_outputs_ff"]) < 1e-3
+
+
+@needs_ngspice
+def test_ngspice_finds_a_half_on_the_wrong_line(tmp_path):
+    header = tmp_path / "header.lib"
+    header.write_text("* no models needed\n")
+    fake_array(tmp_path / "cap_array.spice", design_halves(), cross=("CC13", "p"))
+    with pytest.raises(MeasureError, match="CC13 half p"):
+        array_ratios.main(["--header", str(header),
+                           "--netlist", str(tmp_path / "cap_array.spice"),
+                           "--dir", str(tmp_path / "run")])
+
+
+def test_branch_nets_follow_the_ladder_netlist():
+    # spot checks against spice/ladder.spice and xschem/cap_array.sch
+    nets = {(name, half): (top, bottom)
+            for name, half, top, bottom in array_ratios.branch_table()}
+    assert nets[("CA_V5", "n")] == ("v5_sumn", "v5_outn")
+    assert nets[("CC31", "p")] == ("v1_sump", "v3_outn")
+    assert nets[("CC53", "n")] == ("v3_sumn", "v5_outp")
+    assert nets[("CQ45", "p")] == ("i4_topp", "cq45_botp")
+    assert len(nets) == 2 * (len(ladder_ratios.NODES) + len(ladder_ratios.branches()))
+
+
+def test_branch_nets_match_every_schematic_device():
+    netlist = ROOT / "build" / "netlist" / "cap_array.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make netlist first")
+    nets = {(name.lower(), half): (top, bottom)
+            for name, half, top, bottom in array_ratios.branch_table()}
+    seen = set()
+    for line in netlist.read_text().splitlines():
+        match = DEVICE.match(line)
+        if match:
+            name, half, top, bottom = match.groups()
+            assert nets[(name, half)] == (top, bottom), line
+            seen.add((name, half))
+    assert seen == set(nets)
