@@ -6,16 +6,17 @@
 # error stops only a recipe that runs xschem and other targets build without it.
 NO_PDK     = $(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
 XSCHEMRC   = $(or $(PDK_ROOT),$(NO_PDK))/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC    = $(or $(PDK_ROOT),$(NO_PDK))/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON    ?= python3
 CONFIG    := signoff/squelch.toml
 
 CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist ladder test tone signoff records record-cm record-passives clean \
-        nogate-models repro-stop standin plot-tone record-rshunt record-reltol
+.PHONY: all netlist ladder layout extract array-in-place plot-layout test tone signoff records record-cm record-passives clean \
+        nogate-models repro-stop standin plot-tone record-rshunt record-reltol record-crossed
 
-all: netlist ladder
+all: netlist ladder layout extract array-in-place
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -30,6 +31,27 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn capacitor array
+# ----------------------------------------------------------------------------
+
+layout: build/layout/cap_array.gds
+
+build/layout/cap_array.gds: layout/cap_array.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cap_array.tcl
+
+# The channel benches take the array as signoff extracts it.
+extract: build/extracted/cap_array.spice
+
+build/extracted/cap_array.spice: build/layout/cap_array.gds build/netlist/cap_array.spice signoff/cap_array.toml
+	signoff extract signoff/cap_array.toml cap_array
+
+array-in-place: build/extracted/cap_array.spice
+	$(PYTHON) scripts/array_in_place.py
+
+plot-layout: build/layout/cap_array.gds
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd out=doc/cap_array.png
 
 # ----------------------------------------------------------------------------
 # Ladder ratios and modes
@@ -71,6 +93,31 @@ record-passives: all
 	  for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) passives --corner $$corner; done; } \
 	  > doc/records/passives.txt 2>&1 || true
 	@cat doc/records/passives.txt
+
+# Block benches and startup at the crossed corners, from a configuration
+# outside signoff/ that CI does not run. Two lanes of two corners each keep
+# at most two simulations going; a startup run can take 30 minutes.
+
+CROSSED        := benches/crossed.toml
+CROSSED_BLOCKS := bias_block sw_block clkgen_block comparator_block passives ota_loop
+CROSSED_SIM     = signoff sim $(CROSSED) $$bench --corner $$corner --out build/record/crossed/$$bench.$$corner
+
+record-crossed: all
+	@mkdir -p doc/records
+	rm -rf build/record/crossed
+	@mkdir -p build/record/crossed
+	{ echo "Written by make record-crossed: signoff sim of every block bench and of startup at the four crossed corners of benches/crossed.toml, in two lanes."; \
+	  start=$$(date +%s); \
+	  for lane in "ss_cold_hv ff_hot_lv" "ss_passive_bcs ff_passive_wcs"; do \
+	    { for corner in $$lane; do for bench in $(CROSSED_BLOCKS); do $(CROSSED_SIM); done; done; \
+	      for corner in $$lane; do bench=startup; $(CROSSED_SIM); done; } \
+	      > build/record/crossed/lane.$${lane%% *}.txt 2>&1 & \
+	  done; \
+	  wait; \
+	  cat build/record/crossed/lane.ss_cold_hv.txt build/record/crossed/lane.ss_passive_bcs.txt; \
+	  echo "Wall time $$(( $$(date +%s) - start )) s"; } \
+	  > doc/records/crossed.txt 2>&1 || true
+	@cat doc/records/crossed.txt
 
 # Solver-option records. The tone deck stops on the kit's models (failure
 # notes, section 5), so both sides of each comparison run as the stand-in,

@@ -30,7 +30,7 @@ xcap v1_sump v1_sumn v1_outp v1_outn v1_topp v1_topn
 + cin_botp cin_botn cq12_botp cq12_botn cd1_botp cd1_botn
 + cq21_botp cq21_botn cq23_botp cq23_botn cq32_botp cq32_botn
 + cq34_botp cq34_botn cq43_botp cq43_botn cq45_botp cq45_botn
-+ cq54_botp cq54_botn cd5_botp cd5_botn cap_array
++ cq54_botp cq54_botn cd5_botp cd5_botn vss cap_array
 
 * ----------------------------------------------------------------------------
 * V1: source termination, samples input, I2 and itself in p2
@@ -158,64 +158,5 @@ xr4o     i4_outp i4_outn rst rstb vdd vss sw
 xr5sp    v5_sump vcmi    rst rstb vdd vss sw
 xr5sn    v5_sumn vcmi    rst rstb vdd vss sw
 xr5o     outp    outn    rst rstb vdd vss sw
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* Bottom plates: 2 % of the plate to substrate plus 10 fF of routing.
-* Summing and top-plate nodes: 15 fF of routing and switch wiring.
-
-cw_v1op  v1_outp   vss 93f
-cw_v1on  v1_outn   vss 93f
-cw_i2op  i2_outp   vss 53f
-cw_i2on  i2_outn   vss 53f
-cw_v3op  v3_outp   vss 140f
-cw_v3on  v3_outn   vss 140f
-cw_i4op  i4_outp   vss 76f
-cw_i4on  i4_outn   vss 76f
-cw_v5op  outp      vss 60f
-cw_v5on  outn      vss 60f
-cw_cinp  cin_botp  vss 17f
-cw_cinn  cin_botn  vss 17f
-cw_q12p  cq12_botp vss 25f
-cw_q12n  cq12_botn vss 25f
-cw_cd1p  cd1_botp  vss 15f
-cw_cd1n  cd1_botn  vss 15f
-cw_q21p  cq21_botp vss 15f
-cw_q21n  cq21_botn vss 15f
-cw_q23p  cq23_botp vss 15f
-cw_q23n  cq23_botn vss 15f
-cw_q32p  cq32_botp vss 24f
-cw_q32n  cq32_botn vss 24f
-cw_q34p  cq34_botp vss 17f
-cw_q34n  cq34_botn vss 17f
-cw_q43p  cq43_botp vss 19f
-cw_q43n  cq43_botn vss 19f
-cw_q45p  cq45_botp vss 15f
-cw_q45n  cq45_botn vss 15f
-cw_q54p  cq54_botp vss 24f
-cw_q54n  cq54_botn vss 24f
-cw_cd5p  cd5_botp  vss 15f
-cw_cd5n  cd5_botn  vss 15f
-cw_v1sp  v1_sump   vss 15f
-cw_v1sn  v1_sumn   vss 15f
-cw_i2sp  i2_sump   vss 15f
-cw_i2sn  i2_sumn   vss 15f
-cw_v3sp  v3_sump   vss 15f
-cw_v3sn  v3_sumn   vss 15f
-cw_i4sp  i4_sump   vss 15f
-cw_i4sn  i4_sumn   vss 15f
-cw_v5sp  v5_sump   vss 15f
-cw_v5sn  v5_sumn   vss 15f
-cw_v1tp  v1_topp   vss 15f
-cw_v1tn  v1_topn   vss 15f
-cw_i2tp  i2_topp   vss 15f
-cw_i2tn  i2_topn   vss 15f
-cw_v3tp  v3_topp   vss 15f
-cw_v3tn  v3_topn   vss 15f
-cw_i4tp  i4_topp   vss 15f
-cw_i4tn  i4_topn   vss 15f
-cw_v5tp  v5_topp   vss 15f
-cw_v5tn  v5_topn   vss 15f
 
 .ends ladder

@@ -58,6 +58,7 @@ C {iopin.sym} -400 660 0 0 {name=p49 lab=cq54_botp}
 C {iopin.sym} -400 680 0 0 {name=p50 lab=cq54_botn}
 C {iopin.sym} -400 700 0 0 {name=p51 lab=cd5_botp}
 C {iopin.sym} -400 720 0 0 {name=p52 lab=cd5_botn}
+C {iopin.sym} -400 740 0 0 {name=p53 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cca_v1_pu model=cap_cmim w=12.855e-6 l=12.855e-6 m=10 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=v1_sump}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=v1_outp}
