@@ -155,9 +155,14 @@ foreach s $stages
 end
 ac dec 20 1 1g
 set cm_run = $curplot
+
+* g comes from this run's own operating point. With a loop gain near 2,000
+* at 1 Hz, 1 - g*m is 5e-4, and the 0.1 % between two separately solved
+* operating points flipped its sign at slow, cold and 1.32 V.
 foreach s $stages
   let m = v(xs{$s}.xota.ctrl)
-  let cm_{$s} = {$op_run}.g_{$s}*m/(1 - {$op_run}.g_{$s}*m)
+  let g = @n.xs{$s}.xota.xmp1.nsg13_lv_pmos[gm] + @n.xs{$s}.xota.xmp2.nsg13_lv_pmos[gm]
+  let cm_{$s} = g*m/(1 - g*m)
 end
 
 * ----------------------------------------------------------------------------

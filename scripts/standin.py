@@ -107,7 +107,8 @@ def main(argv=None):
     if not (NOGATE / ".made").is_file():
         raise SystemExit(f"{NOGATE} is missing: run make nogate-models")
     config, corners, benches = configuration()
-    cells = "".join((ROOT / config["library"]["schematic"].format(cell=cell)).read_text()
+    netlists = {cell["name"]: cell["netlist"] for cell in config.get("cell", []) if "netlist" in cell}
+    cells = "".join((ROOT / netlists.get(cell, config["library"]["schematic"].format(cell=cell))).read_text()
                     for cell in config["library"]["cells"])
     options = args.options or config["spice"]["options"]
     if args.corners:

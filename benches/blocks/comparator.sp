@@ -56,9 +56,10 @@ Ctone   tone    0       10f
 .control
 
 * Thresholds from the first triangle period
-* The time step is held to 0.5 us. With 5 us steps ngspice stopped at the
-* latch flip with "timestep too small" in about one mismatch sample in five.
-tran 2u 34m 0 0.5u
+* The time step is held to 0.2 us. With 5 us steps ngspice stopped at the
+* latch flip with "timestep too small" in about one mismatch sample in five,
+* and with 0.5 us at slow, cold and 1.32 V.
+tran 2u 34m 0 0.2u
 let half = 0.5*v(vdd)[0]
 let input = v(inp) - v(inn)
 meas tran rise_v find input when v(tone)=$&half rise=1 > /dev/null
