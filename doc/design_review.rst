@@ -12,7 +12,8 @@ LDI ladder. A second review of the plan and the requirements, also by
 reading only, added cases S1 to S3. The first-cut channel was then read
 as netlists and decks, with its failing runs reproduced on scratch copies
 (cases L1 to L8), and the plan as changed after it was read once more
-(cases H1 to H4). Each case is listed below with its
+(cases H1 to H4). Drawing the capacitor array and running every block at
+the crossed corners added cases A1 to A4 and X1 to X6. Each case is listed below with its
 severity, the fix or the reason for none, and the test or run that covers
 it. A case marked open is also on the pending list that CI prints.
 
@@ -231,6 +232,75 @@ it. A case marked open is also on the pending list that CI prints.
        bench prints iterations_per_clock.
      - README run-time section; the budget is missed (failure notes,
        section 16)
+   * - A1
+     - The channel benches keep simulating the schematic array, with its
+       shared mismatch draws and estimated loads, after the array is drawn.
+     - high
+     - signoff/squelch.toml takes cap_array from the netlist that signoff
+       extracts from the drawn array; the ladder's estimated loads are gone,
+       and make stops (scripts/array_in_place.py) if the entry is lost or
+       the netlist holds the schematic's devices.
+     - make all; tests/test_array_in_place.py; every channel bench
+   * - A2
+     - A unit wired to the other half of its capacitor unbalances the
+       differential ladder with no visible change in the ratios of either
+       half alone.
+     - high
+     - LVS against the schematic; the planted fault array_half.
+     - signoff/cap_array.toml, lvs and faults
+   * - A3
+     - Routing capacitance in parallel with each capacitor and coupling from
+       summing nodes to other integrators' outputs move the ratios.
+     - medium
+     - array_ratios builds the ideal-integrator ladder from the extracted
+       capacitances (flatness 0.51 dB at every corner). The ratio error
+       reaches 0.115 % at ff_hot against the plan's 0.1 %; open.
+     - array_flatness row; failure notes, section 19
+   * - A4
+     - With top plates on TopMetal1 only, one-unit capacitors sit up to
+       74.6 um from the array centre, so a linear gradient reaches them
+       unequally.
+     - low
+     - Open: TopMetal2 crossings would let them move inward. The flatness
+       row holds with 0.49 dB to spare.
+     - layout/cap_array.tcl prints every centroid offset; signoff/pending
+   * - X1
+     - At slow, cold and 1.32 V the common-mode loop gain read from a
+       separate operating point flips sign near 1 Hz and the bench reads
+       a margin of 0.
+     - medium
+     - g is read from the common-mode run's own operating point.
+     - ota_loop at every corner; make record-crossed
+   * - X2
+     - The comparator bench stops at the latch flip at slow, cold and
+       1.32 V.
+     - low
+     - Threshold run held to 0.2 us steps.
+     - comparator_block; make record-crossed
+   * - X3
+     - Low rppd and cap_cmim with ss devices leave 19.96 dB at 7.81 kHz
+       against 20 dB.
+     - low
+     - Anti-alias capacitors 0.5 % larger.
+     - passives at every corner; make record-crossed
+   * - X4
+     - vcmi leaves its 0.25 to 0.30 V window at three crossings, because
+       it is ibias through rppd.
+     - low
+     - Open. Tail headroom at every crossing is larger than at ss_cold.
+     - bias_block; make record-crossed; signoff/pending
+   * - X5
+     - The output common mode is 10.4 mV below vcmo at release at fast,
+       hot and 1.08 V.
+     - medium
+     - Open, with failure notes section 17.
+     - startup; make record-crossed; signoff/pending
+   * - X6
+     - Steps of 0.1 ps at a clock edge print as equal times with ten
+       digits, and the ripple fit refuses the record.
+     - medium
+     - Records are printed with 15 digits.
+     - supply_ripple at tt
 
 2 Cases that hold
 =================

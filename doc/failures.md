@@ -107,3 +107,31 @@ Every OTA's output common mode sits below vcmo by 4.7 mV at ss_cold, 7.2 mV at t
 The configuration runs at reltol 1e-3 with abstol 1e-10, against 1e-4 with the default abstol (make record-reltol, stand-in at tt). The tone figure moved from 1.0987 to 1.0555 %, 0.04 percentage points, inside the 0.1 % allowed. The supply rejection moved from 106.2 to 101.8 dB, 4.5 dB, against 0.5 dB allowed: the nominal channel is symmetric, so its output ripple is 0.12 to 0.20 uV on a 25 mV rail, the size of the solver's own error. At reltol 3e-4 the two figures read 1.0273 % and 103.7 dB, with the ripple's phase turned by half a turn, so no tolerance looser than 1e-4 resolves the nominal channel's ripple to 0.5 dB. The tolerance therefore misses that criterion, and 1e-3 is kept because 3e-4 and 1e-4 cost 2,142 and 3,019 iterations per clock period against 1,366. Not yet run: the comparison on the mismatch samples, whose ripple (49.7 to 72.8 dB of rejection) lies well above that floor.
 
 The same record at rshunt 1e13 (make record-rshunt) moved the tone figure from 1.0555 to 1.0472 % and power not at all (51.099 uW), but the first OTA's average input common mode from 268.0 to 271.3 mV: 1 TOhm draws about 0.3 pA from each summing node, which the switched capacitors return only a little each clock. No row reads that figure.
+
+## 19 Drawn capacitor array
+
+The array (layout/cap_array.tcl) places 194 unit and fractional cap_cmim devices and 94 dummies on a 16 by 18 grid of 15.625 by 21.2 um. Top plates are routed on TopMetal1 only, over Metal5 vss strips, and each row of units can reach only two top-plate tracks, so each pair of rows serves two top-plate nets. The placement therefore groups capacitors by their top-plate net, and the one-unit capacitors (cd1, cq21, cq45, cc53, cd5, each half) sit up to 74.6 um from the array centre, against 1.2 to 33 um for the larger ones. Neighbouring units of different nets across the 0.6 um column gap couple up to 1.69 fF from a summing node to another integrator's output (v1_sumn to i2_outn). Extracted, the ratio of each capacitor to its integrating capacitor is off the design by 0.088 % at tt, 0.067 % at ss_cold and 0.115 % at ff_hot, against the plan's 0.1 %, mostly from 0.50 to 0.68 % of routing capacitance in parallel with each capacitor. The ladder built from these capacitances is flat to 0.51 dB at every corner against 1.0 dB (array_ratios), so the row holds with 0.49 dB to spare; the ratio budget at ff_hot and the placement of the one-unit capacitors stand in signoff/pending. A Metal5 vss line between columns would cut the cross-coupling for 1.4 um more pitch, and TopMetal2 crossings would let the one-unit capacitors move inward.
+
+Two faults were met while drawing it. Saving the cell by path renamed it, and signoff found no cell cap_array in the GDS; the script now changes into build/layout before it saves. Gaps in the Metal5 cover beside the array let the Metal4 bottom-plate buses couple to the top-plate spines through it; a solid cover brought v1_sumn's coupling from 5.4 to 4.2 fF.
+
+## 20 Blocks at the crossed corners
+
+`make record-crossed` runs every block bench and startup at slow and cold at 1.32 V, fast and hot at 1.08 V, and at the passives crossed against the transistors (doc/records/crossed.txt). The first record found:
+
+| Finding | Crossing | Cause | Action |
+|---|---|---|---|
+| ota_loop printed a common-mode margin of 0 for all ten stages | ss_cold_hv | the loop gain's g was read from a separate operating point; with 1 - g*m near 5e-4 its 0.1 % difference flipped the sign of the loop gain at 1 Hz | g is read from the common-mode run's own operating point; ss_cold reads 58.3 deg as before |
+| comparator_block stopped with "timestep too small" at the latch flip | ss_cold_hv | the kit's gate-current model (section 5) under 0.5 us steps | threshold run held to 0.2 us steps; hysteresis at ss_cold moves 18.608 to 18.617 mV |
+| anti-alias attenuation at 7.81 kHz 19.96 dB against 20 | ss_passive_bcs | rppd and cap_cmim both low | both capacitor pairs 0.5 % larger; droop at ff_passive_wcs then 0.197 dB against 0.2 |
+| vcmi 0.301, 0.243 and 0.312 V against 0.25 to 0.30 | ss_cold_hv, ss_passive_bcs, ff_passive_wcs | vcmi is ibias mirrored through rppd; rppd spreads 1.29 to 1 over the crossings against the window's 1.20 | listed; tail headroom is larger than at ss_cold at every crossing (354 mV at ss_cold, 417 to 748 mV at the crossings), and a cure sets the string current across an rppd resistor so that vcmi becomes a resistor ratio |
+| smoothing pole 2.02 and 1.33 kHz against 1.5 to 2.0 | ss_passive_bcs, ff_passive_wcs | RC spread 1.52 to 1 against the band's 1.33 | listed with section 2 |
+| output common-mode error at release -10.39 mV | ff_hot_lv | section 17 | listed with section 17 |
+| startup stopped in the supply ramp at 66 and 81 us | ss_cold_hv, ss_passive_bcs | section 5 | listed |
+
+## 21 Records printed with ten digits
+
+With the extracted array, the supply_ripple run at tt completed but its record held two rows printed at the same time, 13.0208533 ms, because steps of 0.1 ps near a clock edge need more than the ten digits that the run set. The ripple fit refused the record, as it must. The benches now print 15 digits (`set numdgt=15` in the configuration's init lines).
+
+## 22 Stop instants with the extracted array
+
+With the drawn array in place of the schematic array and its wire-load estimates, the tone run at tt stopped at 1.13 ms instead of 7.85 ms and mismatch sample 2 of supply_ripple at 1.37 ms instead of 11.1 ms, while supply_ripple at tt now completes. The stops remain those of section 5.
