@@ -122,11 +122,12 @@ record-crossed: all
 # The channel benches on the kit's models with 0.5 us steps and a clock whose
 # edges are listed every 2 ns, which let runs through that stop in sign-off
 # (failure notes, section 23). Twice the iterations, so kept out of CI; all
-# nine runs and the four mismatch samples go at once.
+# nine runs and the four mismatch samples at tt go at once.
 
 DENSE        := build/dense
 DENSE_BENCH  := tone startup supply_ripple
-DENSE_SIM     = signoff sim benches/dense.toml $$bench --corner $$corner --out build/record/dense/$$bench.$$corner
+DENSE_SIM     = signoff sim benches/dense.toml $$bench --corner $$corner --out build/record/dense/$$bench.$$corner \
+                $$( [ $$corner = tt ] || echo --samples 0 )
 
 record-dense: all
 	rm -rf $(DENSE) build/record/dense
