@@ -13,7 +13,7 @@ reading only, added cases S1 to S3. The first-cut channel was then read
 as netlists and decks, with its failing runs reproduced on scratch copies
 (cases L1 to L8), and the plan as changed after it was read once more
 (cases H1 to H4). Drawing the capacitor array and running every block at
-the crossed corners added cases A1 to A4 and X1 to X6. Each case is listed below with its
+the crossed corners added cases A1 to A5 and X1 to X6. Each case is listed below with its
 severity, the fix or the reason for none, and the test or run that covers
 it. A case marked open is also on the pending list that CI prints.
 
@@ -264,6 +264,16 @@ it. A case marked open is also on the pending list that CI prints.
      - Open: TopMetal2 crossings would let them move inward. The flatness
        row holds with 0.49 dB to spare.
      - layout/cap_array.tcl prints every centroid offset; signoff/pending
+   * - A5
+     - The drawn array couples the two halves of the ladder unequally (up
+       to 24 fF between summing and top-plate nets of different
+       integrators), and the supply rejection falls from 98 dB to 46.2 dB
+       at ff_hot.
+     - medium
+     - Open: the path is not isolated; spines in mirror positions for each
+       p and n net would make the couplings equal. The psrr row holds by
+       6.2 dB.
+     - psrr and psrr_mismatch rows; failure notes, section 24
    * - X1
      - At slow, cold and 1.32 V the common-mode loop gain read from a
        separate operating point flips sign near 1 Hz and the bench reads

@@ -13,31 +13,40 @@ aitch-squelch is the sub-audio channel of a land-mobile radio's signalling chip 
 
 ## 1 Status
 
-Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. In reset each OTA closes its common-mode loop at DC and each output pair is shorted, so the channel starts from a defined operating point with its outputs at vcmo. The clock generator makes its non-overlap and early-phase lead from gate delays.
+Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. The ladder's capacitor array is drawn, passes DRC and LVS, and every channel bench simulates its extracted netlist. Every block bench has also been run at the crossed corners of supply, temperature and passives (section 4).
 
-The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" at clock edges or in the supply ramp of some runs, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:', and `make standin` records their figures on a scratch copy of the models with the gate current off. `make repro-stop` keeps the reproductions, and `doc/failures.md` (section 5) lists every run tried. The channel model, the decoder and the capacitor array's layout are not built yet.
+The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" at clock edges or in the supply ramp of some runs, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:'. `make standin` records their figures on a scratch copy of the models with the gate current off, `make record-dense` runs them on the kit's models with shorter steps, and `doc/failures.md` (sections 5, 22 and 23) lists every run tried. The channel model and the decoder are not built yet.
 
 ## 2 Results
 
-The channel figures below are on the schematic netlists (estimated wire loads, no extraction). The kit-model columns come from the `signoff run` of `.ci/run` on a clean clone of this release (8 cores, 2026-12-20), and the stand-in columns from `make standin` (doc/records/standin.txt), which is not signed off. "Stops" gives the instant at which ngspice stopped.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from the `signoff run signoff/squelch.toml` of this release (8 cores, 2026-12-20), on the kit's models with the extracted capacitor array and the other cells from their schematics. The stand-in figures come from `make standin` (doc/records/standin.txt), which ran with the schematic array and its estimated wire loads before the array was drawn and is not signed off.
 
-| Row or figure | Limit | Kit models, tt | ss_cold | ff_hot | Stand-in, tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|---|
-| function_tt, function: period error from 10 to 25 ms (%) | 5 | stops at 7.85 ms | 1.02 | stops at 5.27 ms | 1.06 | 1.01 | 0.41 |
-| power (uW) | 150 at tt | stops at 7.85 ms | 44.4 | stops | 51.1 | 44.4 | 58.1 |
-| startup: output common mode within 20 mV (ms) | 5 | stops at 58 us | stops at 71 us | 0.12 | 0.12 | 0.12 | 0.12 |
-| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 98.3 | stops at 3.78 ms | 98.2 | 101.8 | 100.6 | 94.8 |
-| psrr_mismatch, four samples at tt (dB) | 40 | 49.7, stops at 11.1 ms, 52.7, 72.8 | | | not run | | |
-| psrr_stretch (dB) | 55 at tt, gates nothing | 98.3 | | | 101.8 | | |
-| output common-mode error at release, worst OTA (mV) | 10 (plan) | -7.2 (samples -1.8, -11.6, -10.2, 9.0) | -4.7 | -9.6 | -7.2 | -4.7 | -9.6 |
-| first OTA's input common mode, tone run (mV) | vcmi 277, 300, 252 | 276 to 7.85 ms | 297 | 267 to 5.27 ms | 268 | 293 | 267 |
-| summing-node common mode against vcmi, 1 ms after release (mV) | printed | stops | stops | 11.0 | -0.90 | -0.39 | 3.76 |
-| vcmo in reset / vcmi before release, against running values (mV) | 10 (plan) | stops | stops | 0.03 / 0.04 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.01 |
-| Newton iterations per clock period (tone, startup, supply_ripple) | 600 (plan) | ripple 1,214 | tone 1,417 | startup 1,154, ripple 1,337 | 1,366, 1,319, 1,206 | 1,435, 1,489, 1,348 | 1,417, 1,317, 1,339 |
+| Row | Limit | Worst figure, kit models | Corner | Margin | Runs that stop (kit models) | Stand-in, worst |
+|---|---|---|---|---|---|---|
+| function_tt: period error from 10 to 25 ms (%) | 5 | none | | | tt at 7.86 ms | 1.06 (tt) |
+| function (%) | 5 | 0.99 | ss_cold | 4.01 | tt at 7.86 ms, ff_hot at 1.16 ms | 1.06 (tt) |
+| power (uW) | 150 at tt | none | | | tt at 7.86 ms | 51.1 (tt) |
+| stability_dm (deg) | 60 | 78.9 | ff_hot | 18.9 | | |
+| stability_cm (deg) | 45 | 58.3 | ss_cold | 13.3 | | |
+| startup: output common mode within 20 mV (ms) | 5 | 0.12 | ff_hot | 4.88 | tt at 58 us, ss_cold at 72 us | 0.12 (every corner) |
+| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 46.2 | ff_hot | 6.2 | tt at 12.09 ms | 94.8 (ff_hot) |
+| psrr_mismatch, four samples at tt (dB) | 40 | 52.9 | tt, sample 2 | 12.9 | sample 3 at 12.71 ms | not run |
+| psrr_stretch (dB, gates nothing) | 55 at tt | none | | | tt at 12.09 ms | 101.8 (tt) |
+| array_flatness (dB, signoff/cap_array.toml) | 1.0 | 0.512 | ff_hot | 0.488 | | |
 
-With mismatch the output common-mode error at release reaches 11.6 mV in one sample, past the plan's 10 mV (failure notes, section 17). With the gate current on, the summing-node common mode at ff_hot sits 11 mV above vcmi 1 ms after release, against 3.8 mV with it off, because the input pair's gate current loads the summing nodes.
+The supply rejection fell from 98.2 dB with the schematic array to 46.2 dB at ff_hot with the extracted one (70.4 dB at ss_cold), and a `signoff sim` at tt before the last anti-alias change read 60.4 dB. The drawn array couples the two halves of the ladder unequally, by up to 24 fF between summing and top-plate nets of different integrators; the path from the rail has not been isolated yet (failure notes, section 24). The row holds with 6.2 dB to spare.
 
-The block figures below come from the block benches at each corner (`signoff sim`), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
+Further figures of the same runs follow. With mismatch, a different set of draws than before the array was drawn, the output common-mode error at release reaches -23.2 mV in one sample against the plan's 10 mV (failure notes, section 17).
+
+| Figure | Plan | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Mean supply power of the tone run (uW) | 150 | 51.1 to 7.86 ms | 44.4 | 57.5 to 1.16 ms |
+| Output common-mode error at release, worst OTA (mV) | 10 | -7.2 (samples -15.5, -23.2, -21.1, -6.9) | -4.7 | -9.6 |
+| First OTA's input common mode, tone run (mV) | vcmi 277, 300, 252 | 272 to 7.86 ms | 293 | 250 to 1.16 ms |
+| Summing-node common mode against vcmi, 1 ms after release (mV) | printed | stops | stops | 8.0 |
+| Newton iterations per clock period (tone, startup, supply_ripple) | 600 | samples 1,195 to 1,246 | tone 1,411, ripple 1,324 | startup 1,148, ripple 1,326 |
+
+The block figures below come from the block benches at each corner (`signoff sim`, 2026-12-20, after the mends of failure notes section 20), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Budget or limit |
 |---|---|---|---|---|---|
@@ -50,16 +59,16 @@ The block figures below come from the block benches at each corner (`signoff sim
 | OTA supply current (uA) | ota_loop | 6.43 | 6.22 | 6.63 | 8 |
 | Bias current with ibias (uA) | bias_block | 8.92 | 8.63 | 9.25 | 12 |
 | vcmo / vcmi (V) | bias_block | 0.504 / 0.277 | 0.548 / 0.300 | 0.460 / 0.252 | 0.50 / 0.25 to 0.30 |
-| Switch on-resistance, worst 0.15 to 0.85 V (kOhm) | sw_block | 17.2 | 316 | 5.83 | 660 at ss_cold |
+| Switch on-resistance, worst 0.15 to 0.85 V (kOhm) | sw_block | 17.2 | 320 | 5.83 | 660 at ss_cold |
 | Clock non-overlap gap (ns) | clkgen_block | 19.1 | 21.5 | 18.5 | 10 at ff_hot |
 | Early-phase lead (ns) | clkgen_block | 6.84 | 7.73 | 6.96 | 5 at ff_hot |
 | Phase edge, slowest 10 to 90 % (ns) | clkgen_block | 0.87 | 1.25 | 0.79 | 2 at ss_cold |
 | Clock generator power (uW) | clkgen_block | 0.03 | 0.02 | 0.18 | 2 |
 | Clock generator iterations per clock period | clkgen_block | 792 | 1,036 | 813 | 150 (missed) |
-| Comparator hysteresis (mV) | comparator_block | 21.8 | 18.6 | 25.0 | 15 to 30 |
-| Comparator delay, 10 mV overdrive (us) | comparator_block | 0.43 | 0.41 | 0.43 | 5 |
-| Anti-alias droop 67 to 254.1 Hz (dB) | passives | 0.136 | 0.189 | 0.096 | 0.2 at ss_cold |
-| Anti-alias attenuation at 7.81 kHz (dB) | passives | 23.1 | 25.8 | 20.2 | 20 at ff_hot |
+| Comparator hysteresis (mV) | comparator_block | 21.8 | 18.6 | 24.9 | 15 to 30 |
+| Comparator delay, 10 mV overdrive (us) | comparator_block | 0.41 | 0.38 | 0.39 | 5 |
+| Anti-alias droop 67 to 254.1 Hz (dB) | passives | 0.137 | 0.190 | 0.096 | 0.2 at ss_cold |
+| Anti-alias attenuation at 7.81 kHz (dB) | passives | 23.1 | 25.8 | 20.3 | 20 at ff_hot |
 | Smoothing pole (kHz) | passives | 1.63 | 1.36 | 1.98 | 1.5 to 2.0 (missed at ss_cold) |
 | Smoothing attenuation at 8.064 kHz (dB) | passives | 14.1 | 15.6 | 12.4 | 12 |
 
@@ -67,7 +76,49 @@ The tone run of the stand-in at tt is plotted below by `make plot-tone` (`script
 
 ![Tone run at tt, stand-in](doc/tone_tt.png)
 
-## 3 Set-up and use
+## 3 Capacitor array
+
+The ladder's capacitors are drawn as one array of cap_cmim units (`layout/cap_array.tcl`, a Magic script; `make layout`). It holds 194 devices, 97 for each half of the differential ladder: 250 fF units of 12.855 um and one fractional unit for each capacitor that needs one. Capacitors are grouped by their top-plate net, and each pair of rows, taken from the centre outwards, serves two such nets. Within a row pair the whole units go in pairs of cells that mirror each other through the array's centre (through its vertical axis for the switched capacitors of the two inner pairs), so that each half's centroid lies near the centre and a linear gradient moves both halves of a capacitor alike. A capacitor's odd unit and its fractional unit take the most central free cells, beside their group, and a ring of dummy units surrounds the array. Top plates, the summing-node side, are wired on TopMetal1 only, over grounded Metal5 strips, and leave the array along spines that are covered by Metal5 vss. Bottom plates drop to Metal4 buses under each row. A Metal2 vss shield lies under the whole array and a substrate ring ties it to vss, so that phase lines routed beneath cannot reach a summing node.
+
+The array is 305.9 by 384.0 um. `signoff/cap_array.toml` holds its DRC, LVS and extraction and the array_flatness row. The channel benches of `signoff/squelch.toml` simulate the netlist that signoff extracts from this layout (`make extract`), with the coupling capacitances of its wiring, and `make` stops if that entry is lost (`scripts/array_in_place.py`). The ladder no longer carries estimated wire loads. The wiring between the array and the switches and OTAs is not drawn yet and is not represented.
+
+The figures below are from `signoff sim signoff/cap_array.toml array_ratios` at each corner (`measure/array_ratios.py`, which drives each top-plate net in an AC run and reads the capacitance to every other port).
+
+| Figure | tt | ss_cold | ff_hot | Limit or budget |
+|---|---|---|---|---|
+| Flatness of the ideal-integrator ladder, 67 to 254.1 Hz (dB) | 0.511 | 0.511 | 0.512 | 1.0 (array_flatness) |
+| 150 Hz over 300 Hz of the same ladder (dB) | 33.30 | 33.29 | 33.31 | |
+| Worst ratio error against the design (%) | 0.088 | 0.067 | 0.115 | 0.1 (plan; missed at ff_hot) |
+| Worst difference between the halves of one capacitor (%) | 0.039 | 0.036 | 0.043 | |
+| Unit capacitance with its wiring (fF) | 251.3 | 276.0 | 226.5 | |
+| Largest coupling from a summing node to another integrator's output (fF) | 1.69 | 1.69 | 1.69 | |
+
+The one-unit capacitors sit up to 74.6 um from the array's centre, because each pair of rows can reach only two top-plate nets on TopMetal1. The ratio budget at ff_hot and that placement stand in `signoff/pending` (failure notes, section 19).
+
+![Capacitor array](doc/cap_array.png)
+
+## 4 Crossed corners
+
+Every block bench and the startup bench were run once, outside CI, at the crossings that the specified supply and temperature allow: slow and cold at 1.32 V (ss_cold_hv), fast and hot at 1.08 V (ff_hot_lv), and the passives crossed against the transistors (ss devices with bcs resistors and capacitors, ff devices with wcs). `make record-crossed` runs them from `benches/crossed.toml`, a configuration outside `signoff/` with those corners, and writes every printed figure to `doc/records/crossed.txt`. The figures below come from that record, after the mends of failure notes section 20.
+
+| Figure | ss_cold_hv | ff_hot_lv | ss_passive_bcs | ff_passive_wcs | Budget |
+|---|---|---|---|---|---|
+| OTA common-mode phase margin, worst of 10 (deg) | 57.2 | 60.7 | 60.6 | 58.9 | 45 |
+| OTA differential phase margin, worst of 10 (deg) | 80.3 | 78.9 | 79.3 | 79.9 | 60 |
+| OTA DC gain, smallest (dB) | 77.1 | 68.2 | 74.3 | 70.9 | 60 |
+| OTA loaded unity-gain frequency, smallest (kHz) | 402 | 354 | 468 | 304 | 200 |
+| vcmi (V) | 0.301 | 0.252 | 0.243 | 0.312 | 0.25 to 0.30 (missed at three) |
+| Comparator hysteresis (mV) | 20.0 | 22.9 | 18.6 | 24.9 | 15 to 30 |
+| Switch on-resistance, worst (kOhm) | 26.2 | 11.3 | 320 | 5.83 | 660 |
+| Clock gap / early lead (ns) | 15.9 / 5.81 | 22.7 / 8.37 | 21.5 / 7.73 | 18.5 / 6.96 | 10 / 5 |
+| Anti-alias droop (dB) / attenuation at 7.81 kHz (dB) | 0.190 / 25.8 | 0.096 / 20.3 | 0.093 / 20.01 | 0.197 / 26.1 | 0.2 / 20 |
+| Smoothing pole (kHz) | 1.36 | 1.98 | 2.02 | 1.33 | 1.5 to 2.0 (missed at three) |
+| Startup: output common mode within 20 mV (ms) | stops at 67 us | 0.12 | stops at 81 us | 0.12 | 5 |
+| Output common-mode error at release, worst OTA (mV) | | -10.4 | | -6.2 | 10 (plan; missed) |
+
+The first record also found the OTA bench reading a common-mode margin of 0 at ss_cold_hv, the comparator bench stopping at ss_cold_hv and the anti-alias attenuation 0.04 dB short at ss_passive_bcs; the benches and the anti-alias capacitors were mended (failure notes, section 20). vcmi, the smoothing pole and the release error stay listed in `signoff/pending`, and the two startup stops are those of section 5.
+
+## 5 Set-up and use
 
 The project needs the tools of this machine kind (xschem, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. `PDK_ROOT` must be set in the environment. On a fresh machine these two commands do the whole set-up; the first builds the netlists and runs the tone bench at typical and prints its figures, the second runs the tests.
 
@@ -88,7 +139,7 @@ make test
 
 The scratch models of the first three are a copy of the kit's model files with `swigate` set to 0, made under `build/nogate` by `make nogate-models`; they are never committed and give no signed-off figure.
 
-## 4 Layout of the repository
+## 6 Layout of the repository
 
 | Path | Contents |
 |---|---|
@@ -101,7 +152,7 @@ The scratch models of the first three are a copy of the kit's model files with `
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table, failure notes, recorded runs (`doc/records/`) and the tone plot |
 
-## 5 Run time
+## 7 Run time
 
 The plan budgets 600 Newton iterations per clock period on the whole channel. The channel benches read 1,150 to 1,490 at every corner, on the kit's models where a run completes and on the stand-in, about twice the budget; the clock generator alone reads 790 to 1,040 on its own bench (failure notes, sections 13 and 16). Each transient bench's time limit is set from that rate: 60 minutes for tone, 45 for supply_ripple and 30 for startup. The longest run, tone at ss_cold, took 27.6 minutes.
 

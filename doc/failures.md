@@ -135,3 +135,11 @@ With the extracted array, the supply_ripple run at tt completed but its record h
 ## 22 Stop instants with the extracted array
 
 With the drawn array in place of the schematic array and its wire-load estimates, the tone run at tt stopped at 1.13 ms instead of 7.85 ms and mismatch sample 2 of supply_ripple at 1.37 ms instead of 11.1 ms, while supply_ripple at tt now completes. The stops remain those of section 5.
+
+## 23 Short steps and densely listed clock edges
+
+A fourth attempt at the stops of section 5 ran on a scratch copy of the schematic-array channel. A 2 us or 1 us step limit left the start-up ramp stop at tt in place (58.0 and 58.5 us), and 0.5 us let that run complete (1,744 iterations per clock) but moved the other stops to clock edges (startup at ss_cold 2.29 ms, tone at tt 10.42 ms, supply_ripple at ss_cold 9.24 ms). Slower 50 ns clock edges made the stops come sooner. A replay of one stop showed a quiet last point 15 ns into a clock edge, then a step of about 20 ns across the switching of the bench's clock buffer whose first Newton attempt failed, and no shorter step converged after it. Listing every clock edge in 2 ns segments with its level repeated for 100 ns after it, with 0.5 us steps, let startup at ss_cold and the whole tone run at tt complete (1.08 % by the edge measurement on a copy of the record, 2,664 iterations per clock, 49 minutes) and tone at ff_hot run past its old stop. With the extracted array in place the same set-up stopped startup at ss_cold at 39 us. `make record-dense` keeps the set-up as a record target outside CI (scripts/clock_pwl.py --dense, benches/dense.toml); it costs about twice the iterations of the signed-off benches, which would take CI past its time on two cores, so the configuration keeps the signed-off benches. doc/records/dense.txt holds its last run.
+
+## 24 Supply rejection with the extracted array
+
+The supply rejection at tt fell from 98.3 dB with the schematic array to 60.4 dB with the extracted one, and at ff_hot from 98.2 to 46.2 dB; ss_cold reads 70.4 dB. The row still holds, by 6.2 dB at ff_hot. The extracted array couples the two halves of the ladder unequally: the largest couplings between nets of different integrators are 24 fF (v1_sump to v5_sumn against 0 fF for v1_sumn to v5_sump) and 21 fF (v5_topp to v3_sumn), from the nested TopMetal1 spines, while the capacitors' own halves agree within 0.043 %. Both ends of those couplings sit at the input common mode, which carries the rail ripple that reaches vcmi, so the path by which the ripple becomes differential has not been isolated yet. Not yet run: the channel with the array's inter-net couplings removed, which would tell whether the spines are the cause. Spines ordered so that each p net and its n net lie in mirror positions would make these couplings equal on both halves.
