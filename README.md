@@ -64,7 +64,7 @@ The block figures below come from the block benches at each corner (`signoff sim
 | Early-phase lead (ns) | clkgen_block | 6.84 | 7.73 | 6.96 | 5 at ff_hot |
 | Phase edge, slowest 10 to 90 % (ns) | clkgen_block | 0.87 | 1.25 | 0.79 | 2 at ss_cold |
 | Clock generator power (uW) | clkgen_block | 0.03 | 0.02 | 0.18 | 2 |
-| Clock generator iterations per clock period | clkgen_block | 792 | 1,036 | 813 | 150 (missed) |
+| Clock generator iterations per clock period | clkgen_block | 1,478 | 1,604 | 1,365 | 150 (missed) |
 | Comparator hysteresis (mV) | comparator_block | 21.8 | 18.6 | 24.9 | 15 to 30 |
 | Comparator delay, 10 mV overdrive (us) | comparator_block | 0.41 | 0.38 | 0.39 | 5 |
 | Anti-alias droop 67 to 254.1 Hz (dB) | passives | 0.137 | 0.190 | 0.096 | 0.2 at ss_cold |
@@ -120,24 +120,26 @@ The first record also found the OTA bench reading a common-mode margin of 0 at s
 
 ## 5 Set-up and use
 
-The project needs the tools of this machine kind (xschem, ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. `PDK_ROOT` must be set in the environment. On a fresh machine these two commands do the whole set-up; the first builds the netlists and runs the tone bench at typical and prints its figures, the second runs the tests.
+The project needs the tools of this machine kind (xschem, Magic, ngspice 45, KLayout for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. `PDK_ROOT` must be set in the environment. On a fresh machine these two commands do the whole set-up; the first builds the netlists, draws and extracts the capacitor array, and runs the tone bench at typical and prints its figures, the second runs the tests.
 
 ```
 python3 -m pip install -r requirements.txt && make tone
 make test
 ```
 
-`make signoff` runs `signoff run signoff/squelch.toml` whole, as CI does from `.ci/run`, which also prints `signoff/pending`. The following targets write records into `doc/records/`, failures included.
+`make signoff` runs `signoff run signoff/squelch.toml` whole; CI runs it and `signoff run signoff/cap_array.toml` from `.ci/run`, which also prints `signoff/pending`. `make layout` draws the array into `build/layout`, `make extract` writes the netlist that the channel benches simulate, and `make plot-layout` writes `doc/cap_array.png`. The following targets write records into `doc/records/`, failures included.
 
 | Target | Record |
 |---|---|
+| `make record-crossed` | every block bench and startup at the four crossed corners of `benches/crossed.toml` (`crossed.txt`) |
+| `make record-dense` | tone, startup and supply_ripple at every corner on the kit's models with 0.5 us steps and densely listed clock edges, from `benches/dense.toml` (`dense.txt`) |
 | `make standin` | tone, startup and supply_ripple at every corner on the gate-current-off models (`standin.txt`) |
 | `make repro-stop` | the reset-time and clock-edge stops at tt, with and without gate current (`repro_stop.txt`) |
 | `make record-reltol` | tone and supply_ripple at tt with reltol 1e-3 and abstol 1e-10 against 3e-4 and against 1e-4 (`reltol.txt`) |
 | `make record-rshunt` | tone at tt with rshunt 1e12 and 1e13 (`rshunt.txt`) |
 | `make records` | the passives at every corner and the tone at ss_cold with a source common mode of 0.40 and 0.60 V (`passives.txt`, `source_cm.txt`) |
 
-The scratch models of the first three are a copy of the kit's model files with `swigate` set to 0, made under `build/nogate` by `make nogate-models`; they are never committed and give no signed-off figure.
+The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshunt` are a copy of the kit's model files with `swigate` set to 0, made under `build/nogate` by `make nogate-models`; they are never committed and give no signed-off figure. The records of `standin`, `repro-stop`, `record-reltol`, `record-rshunt` and `records` were made with the schematic array and its estimated wire loads, before the array was drawn, and have not been rerun since.
 
 ## 6 Layout of the repository
 
@@ -145,15 +147,16 @@ The scratch models of the first three are a copy of the kit's model files with `
 |---|---|
 | `xschem/` | leaf cells (aa_filter, cap_array, sw, ota, clkgen, smooth, comparator, bias) |
 | `spice/` | hand-written levels above them (ladder, squelch) |
-| `benches/` | ngspice decks and the listed bench clock (`clock.inc`); `benches/blocks/` holds the block benches and `benches/repro/` the stop reproductions |
-| `scripts/` | ladder ratios (typed by hand into `xschem/cap_array.sch`), the bench clock's writer, the stand-in and reproduction runners, the tone plot |
-| `measure/` | edge-period, ripple-fit and iteration-count measurements used as bench post scripts |
-| `tests/` | tests of the measurements, the ratios and the clock; `tests/faults/` holds planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, failure notes, recorded runs (`doc/records/`) and the tone plot |
+| `layout/` | the capacitor array's Magic script |
+| `benches/` | ngspice decks and the listed bench clock (`clock.inc`); `benches/blocks/` holds the block benches, `benches/repro/` the stop reproductions, and `crossed.toml` and `dense.toml` the configurations of two record targets |
+| `scripts/` | ladder ratios (typed by hand into `xschem/cap_array.sch` and `layout/cap_array.tcl`), the bench clock's writer, the stand-in and reproduction runners, the build check for the extracted array, the tone and layout plots |
+| `measure/` | edge-period, ripple-fit, iteration-count and array-ratio measurements used by the benches |
+| `tests/` | tests of the measurements, the ratios, the clock and the build check; `tests/faults/` holds planted faults |
+| `signoff/` | sign-off configurations of the channel and of the array, the locked limits and the pending list |
+| `doc/` | design review table, failure notes, recorded runs (`doc/records/`), the tone plot and the array picture |
 
 ## 7 Run time
 
-The plan budgets 600 Newton iterations per clock period on the whole channel. The channel benches read 1,150 to 1,490 at every corner, on the kit's models where a run completes and on the stand-in, about twice the budget; the clock generator alone reads 790 to 1,040 on its own bench (failure notes, sections 13 and 16). Each transient bench's time limit is set from that rate: 60 minutes for tone, 45 for supply_ripple and 30 for startup. The longest run, tone at ss_cold, took 27.6 minutes.
+The plan budgets 600 Newton iterations per clock period on the whole channel. The channel benches read 1,150 to 1,490 at every corner, on the kit's models where a run completes and on the stand-in, about twice the budget; the clock generator alone reads 1,365 to 1,604 on its own bench (failure notes, sections 13 and 16). Each transient bench's time limit is set from that rate: 60 minutes for tone, 45 for supply_ripple and 30 for startup. The longest run, tone at ss_cold, completes in about 28 minutes on a quiet machine.
 
-The `.ci/run` of this release on a clean clone took 1,837 s on 8 cores (build and tests under a minute, the spec group 1,656 s, the planted fault 166 s); one other ngspice run shared the machine for its first quarter hour. The build and `signoff run` of the same release under `taskset -c 0,1` took 3,843 s on 2 cores (the spec group 3,597 s, the planted fault 244 s), with the same verdict. Runs that stop end early; a channel whose every run completed would add about 80 minutes of simulation, which puts the 2-core time near CI's two-hour limit.
+The `signoff run signoff/squelch.toml` of this release took 2,204 s on 8 cores (the spec group 2,032 s, the planted fault 171 s), while `make record-dense` shared the machine at the lowest priority. `signoff run signoff/cap_array.toml` takes 44 s, of which DRC is 33 s. The previous release's build and `signoff run` under `taskset -c 0,1` took 3,843 s on 2 cores; runs that stop end early, and a channel whose every run completed would add about 80 minutes of simulation, which puts the 2-core time near CI's two-hour limit. The benches of `make record-dense` cost about twice the iterations and stay out of CI for that reason.

@@ -84,7 +84,7 @@ The first-cut generator made its gap and lead from starved inverters 10 um and 2
 
 ## 13 Clock generator rebuilt from gate delays
 
-A NOR latch with minimum-length drivers alone gave 0.7 ns of gap and 1.1 ns of lead at ff_hot, against 10 ns and 5 ns. Each phase now has a lead delay of two inverters 4 um long, fed from the early line, and the latch input of the other phase waits for the late line through a hold delay of two inverters 6 um long; each delay is squared by a short inverter before it drives a line or the latch. The block bench reads 18.5 ns of gap, 7.0 ns of lead and 0.79 ns edges at ff_hot, 1.25 ns edges at ss_cold and 0.03 uW at tt (clkgen_block). Its edges are timed in a second run at a 2 MHz clock with a 20 ps step limit, because the solver's own steps at 8.064 kHz resolve a 1 ns edge only to a few nanoseconds. The generator still costs 790 to 1,040 Newton iterations per clock period on its own bench, against a budget of 150: each clock edge sets off about twelve switching events in sequence, and the solver spends about 90 accepted and 50 rejected steps on them. That budget is missed (section 16).
+A NOR latch with minimum-length drivers alone gave 0.7 ns of gap and 1.1 ns of lead at ff_hot, against 10 ns and 5 ns. Each phase now has a lead delay of two inverters 4 um long, fed from the early line, and the latch input of the other phase waits for the late line through a hold delay of two inverters 6 um long; each delay is squared by a short inverter before it drives a line or the latch. The block bench reads 18.5 ns of gap, 7.0 ns of lead and 0.79 ns edges at ff_hot, 1.25 ns edges at ss_cold and 0.03 uW at tt (clkgen_block). Its edges are timed in a second run at a 2 MHz clock with a 20 ps step limit, because the solver's own steps at 8.064 kHz resolve a 1 ns edge only to a few nanoseconds. The generator still costs 790 to 1,040 Newton iterations per clock period on its own bench, against a budget of 150: each clock edge sets off about twelve switching events in sequence, and the solver spends about 90 accepted and 50 rejected steps on them. That budget is missed (section 16). The same bench on the release with the drawn array reads 1,478, 1,604 and 1,365 iterations per clock at tt, ss_cold and ff_hot; the 790 to 1,040 recorded earlier was not reproduced, with or without the 15-digit records.
 
 ## 14 Bench clock wrapping at the 34th edge
 
