@@ -19,22 +19,22 @@ The whole channel runs through its transistor-level transients only in part. Wit
 
 ## 2 Results
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from the `signoff run signoff/squelch.toml` of this release (8 cores, 2026-12-20), on the kit's models with the extracted capacitor array and the other cells from their schematics. The stand-in figures come from `make standin` (doc/records/standin.txt), which ran with the schematic array and its estimated wire loads before the array was drawn and is not signed off.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from the `signoff run signoff/squelch.toml` of this release (8 cores, 2026-12-20), on the kit's models with the extracted capacitor array and the other cells from their schematics. The record-dense column comes from `make record-dense` (doc/records/dense.txt), the same benches on the kit's models with 0.5 us steps and clock edges listed every 2 ns, which is not signed off. The stand-in figures come from `make standin` (doc/records/standin.txt), which ran with the schematic array and its estimated wire loads before the array was drawn and is not signed off.
 
-| Row | Limit | Worst figure, kit models | Corner | Margin | Runs that stop (kit models) | Stand-in, worst |
-|---|---|---|---|---|---|---|
-| function_tt: period error from 10 to 25 ms (%) | 5 | none | | | tt at 7.86 ms | 1.06 (tt) |
-| function (%) | 5 | 0.99 | ss_cold | 4.01 | tt at 7.86 ms, ff_hot at 1.16 ms | 1.06 (tt) |
-| power (uW) | 150 at tt | none | | | tt at 7.86 ms | 51.1 (tt) |
-| stability_dm (deg) | 60 | 78.9 | ff_hot | 18.9 | | |
-| stability_cm (deg) | 45 | 58.3 | ss_cold | 13.3 | | |
-| startup: output common mode within 20 mV (ms) | 5 | 0.12 | ff_hot | 4.88 | tt at 58 us, ss_cold at 72 us | 0.12 (every corner) |
-| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 46.2 | ff_hot | 6.2 | tt at 12.09 ms | 94.8 (ff_hot) |
-| psrr_mismatch, four samples at tt (dB) | 40 | 52.9 | tt, sample 2 | 12.9 | sample 3 at 12.71 ms | not run |
-| psrr_stretch (dB, gates nothing) | 55 at tt | none | | | tt at 12.09 ms | 101.8 (tt) |
-| array_flatness (dB, signoff/cap_array.toml) | 1.0 | 0.512 | ff_hot | 0.488 | | |
+| Row | Limit | Worst figure, kit models | Corner | Margin | Runs that stop (kit models) | make record-dense, kit models | Stand-in, worst |
+|---|---|---|---|---|---|---|---|
+| function_tt: period error from 10 to 25 ms (%) | 5 | none | | | tt at 7.86 ms | 1.12 at tt (2,682 iterations per clock) | 1.06 (tt) |
+| function (%) | 5 | 0.99 | ss_cold | 4.01 | tt at 7.86 ms, ff_hot at 1.16 ms | 1.12 at tt; ss_cold stops at 22.6 ms, ff_hot at 15.2 ms | 1.06 (tt) |
+| power (uW) | 150 at tt | none | | | tt at 7.86 ms | 51.1 at tt | 51.1 (tt) |
+| stability_dm (deg) | 60 | 78.9 | ff_hot | 18.9 | | | |
+| stability_cm (deg) | 45 | 58.3 | ss_cold | 13.3 | | | |
+| startup: output common mode within 20 mV (ms) | 5 | 0.12 | ff_hot | 4.88 | tt at 58 us, ss_cold at 72 us | 0.12 at tt and ff_hot; ss_cold stops at 39 us | 0.12 (every corner) |
+| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 46.2 | ff_hot | 6.2 | tt at 12.09 ms | 69.7, 67.8, 49.7 at tt, ss_cold, ff_hot | 94.8 (ff_hot) |
+| psrr_mismatch, four samples at tt (dB) | 40 | 52.9 | tt, sample 2 | 12.9 | sample 3 at 12.71 ms | 52.1 to 66.7, all four | not run |
+| psrr_stretch (dB, gates nothing) | 55 at tt | none | | | tt at 12.09 ms | 69.7 | 101.8 (tt) |
+| array_flatness (dB, signoff/cap_array.toml) | 1.0 | 0.512 | ff_hot | 0.488 | | | |
 
-The supply rejection fell from 98.2 dB with the schematic array to 46.2 dB at ff_hot with the extracted one (70.4 dB at ss_cold), and a `signoff sim` at tt before the last anti-alias change read 60.4 dB. The drawn array couples the two halves of the ladder unequally, by up to 24 fF between summing and top-plate nets of different integrators; the path from the rail has not been isolated yet (failure notes, section 24). The row holds with 6.2 dB to spare.
+The supply rejection fell from 98.2 dB with the schematic array to 46.2 dB at ff_hot with the extracted one (70.4 dB at ss_cold); a `signoff sim` at tt before the last anti-alias change read 60.4 dB and the dense record reads 69.7 dB at tt and 49.7 dB at ff_hot, a spread of several decibels that section 18 of the failure notes puts down to the solver's tolerance. The drawn array couples the two halves of the ladder unequally, by up to 24 fF between summing and top-plate nets of different integrators; the path from the rail has not been isolated yet (failure notes, section 24). The row holds with 6.2 dB to spare.
 
 Further figures of the same runs follow. With mismatch, a different set of draws than before the array was drawn, the output common-mode error at release reaches -23.2 mV in one sample against the plan's 10 mV (failure notes, section 17).
 
@@ -72,7 +72,7 @@ The block figures below come from the block benches at each corner (`signoff sim
 | Smoothing pole (kHz) | passives | 1.63 | 1.36 | 1.98 | 1.5 to 2.0 (missed at ss_cold) |
 | Smoothing attenuation at 8.064 kHz (dB) | passives | 14.1 | 15.6 | 12.4 | 12 |
 
-The tone run of the stand-in at tt is plotted below by `make plot-tone` (`scripts/plot_tone.py`, from the run's own record).
+The tone run of the stand-in at tt, with the schematic array, is plotted below by `make plot-tone` (`scripts/plot_tone.py`, from the run's own record).
 
 ![Tone run at tt, stand-in](doc/tone_tt.png)
 

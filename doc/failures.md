@@ -138,7 +138,7 @@ With the drawn array in place of the schematic array and its wire-load estimates
 
 ## 23 Short steps and densely listed clock edges
 
-A fourth attempt at the stops of section 5 ran on a scratch copy of the schematic-array channel. A 2 us or 1 us step limit left the start-up ramp stop at tt in place (58.0 and 58.5 us), and 0.5 us let that run complete (1,744 iterations per clock) but moved the other stops to clock edges (startup at ss_cold 2.29 ms, tone at tt 10.42 ms, supply_ripple at ss_cold 9.24 ms). Slower 50 ns clock edges made the stops come sooner. A replay of one stop showed a quiet last point 15 ns into a clock edge, then a step of about 20 ns across the switching of the bench's clock buffer whose first Newton attempt failed, and no shorter step converged after it. Listing every clock edge in 2 ns segments with its level repeated for 100 ns after it, with 0.5 us steps, let startup at ss_cold and the whole tone run at tt complete (1.08 % by the edge measurement on a copy of the record, 2,664 iterations per clock, 49 minutes) and tone at ff_hot run past its old stop. With the extracted array in place the same set-up stopped startup at ss_cold at 39 us. `make record-dense` keeps the set-up as a record target outside CI (scripts/clock_pwl.py --dense, benches/dense.toml); it costs about twice the iterations of the signed-off benches, which would take CI past its time on two cores, so the configuration keeps the signed-off benches. doc/records/dense.txt holds its last run.
+A fourth attempt at the stops of section 5 ran on a scratch copy of the schematic-array channel. A 2 us or 1 us step limit left the start-up ramp stop at tt in place (58.0 and 58.5 us), and 0.5 us let that run complete (1,744 iterations per clock) but moved the other stops to clock edges (startup at ss_cold 2.29 ms, tone at tt 10.42 ms, supply_ripple at ss_cold 9.24 ms). Slower 50 ns clock edges made the stops come sooner. A replay of one stop showed a quiet last point 15 ns into a clock edge, then a step of about 20 ns across the switching of the bench's clock buffer whose first Newton attempt failed, and no shorter step converged after it. Listing every clock edge in 2 ns segments with its level repeated for 100 ns after it, with 0.5 us steps, let startup at ss_cold and the whole tone run at tt complete (1.08 % by the edge measurement on a copy of the record, 2,664 iterations per clock, 49 minutes) and tone at ff_hot run past its old stop. `make record-dense` keeps the set-up as a record target outside CI (scripts/clock_pwl.py --dense, benches/dense.toml). Its run with the extracted array (doc/records/dense.txt, 4,516 s on 8 cores) completed tone at tt (1.12 %, 51.1 uW, 2,682 iterations per clock), every supply_ripple run (69.7, 67.8 and 49.7 dB at tt, ss_cold and ff_hot, and 52.1 to 66.7 dB over the four mismatch samples) and startup at tt and ff_hot (0.12 ms), but stopped tone at ss_cold at 22.6 ms and at ff_hot at 15.2 ms, and startup at ss_cold at 39 us in the ramp. The tone run at ss_cold completes with the signed-off benches, so no one set-up completes every run. The set-up costs 2,600 to 2,900 iterations per clock, about twice the signed-off benches, which would take CI past its time on two cores, so the configuration keeps the signed-off benches and the rows stay pending.
 
 ## 24 Supply rejection with the extracted array
 
