@@ -38,7 +38,7 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: build/layout/cap_array.gds
 
-build/layout/cap_array.gds: layout/cap_array.tcl
+build/layout/cap_array.gds: layout/cap_array.tcl build/netlist/cap_array.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cap_array.tcl
 
 # The channel benches take the array as signoff extracts it.

@@ -6,30 +6,42 @@
 # Capacitors
 # ----------------------------------------------------------------------------
 
-# Typed from build/netlist/cap_array.spice (fractional side 0: no fractional unit)
-#   name   top p     bottom p    top n     bottom n    units  fractional
-set capacitors {
-    ca_v1  v1_sump   v1_outp     v1_sumn   v1_outn     10     12.640
-    ca_i2  i2_sump   i2_outp     i2_sumn   i2_outn      8     10.670
-    ca_v3  v3_sump   v3_outp     v3_sumn   v3_outn     16      6.535
-    ca_i4  i4_sump   i4_outp     i4_sumn   i4_outn     13      5.370
-    ca_v5  v5_sump   v5_outp     v5_sumn   v5_outn      8     13.165
-    cin    v1_topp   cin_botp    v1_topn   cin_botn     1      7.195
-    cq12   v1_topp   cq12_botp   v1_topn   cq12_botn    2     12.645
-    cd1    v1_topp   cd1_botp    v1_topn   cd1_botn     1      0
-    cc31   v1_sump   v3_outn     v1_sumn   v3_outp      5     13.275
-    cq21   i2_topp   cq21_botp   i2_topn   cq21_botn    1      0
-    cq23   i2_topp   cq23_botp   i2_topn   cq23_botn    0     12.990
-    cq32   v3_topp   cq32_botp   v3_topn   cq32_botn    2     11.885
-    cq34   v3_topp   cq34_botp   v3_topn   cq34_botn    1      8.610
-    cc13   v3_sump   v1_outn     v3_sumn   v1_outp      5     10.890
-    cc53   v3_sump   v5_outn     v3_sumn   v5_outp      1      0
-    cq43   i4_topp   cq43_botp   i4_topn   cq43_botn    1     11.810
-    cq45   i4_topp   cq45_botp   i4_topn   cq45_botn    1      0
-    cq54   v5_topp   cq54_botp   v5_topn   cq54_botn    2     10.930
-    cd5    v5_topp   cd5_botp    v5_topn   cd5_botn     1      0
-    cc35   v5_sump   v3_outn     v5_sumn   v3_outp      3      8.750
+# Read from the schematic netlist, so that the drawing follows the schematic.
+# A capacitor with no fractional unit gets fraction 0.
+proc read_capacitors {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp {^XC(\w+)_([pn])([uf]) (\S+) (\S+) cap_cmim w=([\d.]+)e-6 l=[\d.]+e-6 m=(\d+)} \
+                $line -> name side kind top bottom width count]} {
+            continue
+        }
+        set name [string tolower $name]
+        if {![dict exists $found $name]} {
+            dict set found $name [dict create units 0 fraction 0]
+        }
+        dict set found $name top_$side $top
+        dict set found $name bottom_$side $bottom
+        if {$kind eq "u"} {
+            dict set found $name units $count
+        } else {
+            dict set found $name fraction $width
+        }
+    }
+    set table {}
+    dict for {name entry} $found {
+        lappend table $name [dict get $entry top_p] [dict get $entry bottom_p] \
+            [dict get $entry top_n] [dict get $entry bottom_n] \
+            [dict get $entry units] [dict get $entry fraction]
+    }
+    if {[llength $table] != 140} {
+        error "$path: [expr {[llength $table] / 7}] capacitors, 20 expected"
+    }
+    return $table
 }
+set capacitors [read_capacitors build/netlist/cap_array.spice]
 set unit 12.855
 
 # Row pairs from the centre out. A split pair holds the p net in the upper row

@@ -149,7 +149,7 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 | `spice/` | hand-written levels above them (ladder, squelch) |
 | `layout/` | the capacitor array's Magic script |
 | `benches/` | ngspice decks and the listed bench clock (`clock.inc`); `benches/blocks/` holds the block benches, `benches/repro/` the stop reproductions, and `crossed.toml` and `dense.toml` the configurations of two record targets |
-| `scripts/` | ladder ratios (typed by hand into `xschem/cap_array.sch` and `layout/cap_array.tcl`), the bench clock's writer, the stand-in and reproduction runners, the build check for the extracted array, the tone and layout plots |
+| `scripts/` | ladder ratios (typed by hand into `xschem/cap_array.sch`, whose netlist `layout/cap_array.tcl` reads), the bench clock's writer, the stand-in and reproduction runners, the build check for the extracted array, the tone and layout plots |
 | `measure/` | edge-period, ripple-fit, iteration-count and array-ratio measurements used by the benches |
 | `tests/` | tests of the measurements, the ratios, the clock and the build check; `tests/faults/` holds planted faults |
 | `signoff/` | sign-off configurations of the channel and of the array, the locked limits and the pending list |
