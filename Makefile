@@ -221,3 +221,20 @@ repro-stop: nogate-models
 	{ echo "Written by make repro-stop: benches/repro/reset.sp (trap, rst_n released at 0.5 ms) and benches/repro/edge.sp (gear, 1.3 ms) at tt."; \
 	  scripts/repro_stop.sh; } > doc/records/repro_stop.txt 2>&1 || true
 	@cat doc/records/repro_stop.txt
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+.PHONY: reset-test
+
+reset-test:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset.vvp rtl/ctcss_decoder.sv benches/logic/reset_test.sv
+	vvp -n build/logic/reset.vvp | tee build/logic/reset.txt
+	@grep -qx 'reset_unknowns = 0' build/logic/reset.txt
+
+.PHONY: flow
+
+flow:
+	flow/run.sh build/flow
