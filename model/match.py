@@ -103,7 +103,7 @@ def main(argv=None):
     model = bench.simulate(binary, folder, "model_tone.dat", tone_hz=bench.TONE_HZ,
                            tone_vrms=bench.TONE_VRMS, interferer_hz=bench.INTERFERER_HZ,
                            interferer_vrms=bench.INTERFERER_VRMS, release_s=bench.RELEASE_S,
-                           stop_s=stop)
+                           stop_s=stop + 1e-3)
     model_edges = edge_measure.edges_in_record(model, "tone", "vdd", bench.RELEASE_S, stop)
 
     record = run_transistors(Path(args.header).resolve(), Path(args.netlist).resolve(),
