@@ -14,7 +14,8 @@ CELLS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist ladder layout extract array-in-place plot-layout test tone signoff records record-cm record-passives clean \
-        nogate-models repro-stop standin plot-tone record-rshunt record-reltol record-crossed record-dense
+        nogate-models repro-stop standin plot-tone record-rshunt record-reltol record-crossed record-dense \
+        record-match plot-response plot-match plot-psrr
 
 all: netlist ladder layout extract array-in-place
 
@@ -147,6 +148,16 @@ record-dense: all
 	  > doc/records/dense.txt 2>&1 || true
 	@cat doc/records/dense.txt
 
+# Comparator edges of the dense tone records against the model, at every
+# corner; run after make record-dense, whose records it reads.
+record-match:
+	@mkdir -p doc/records
+	{ echo "Written by make record-match: model.match on the tone records of make record-dense (kit models, 0.5 us steps, densely listed clock edges), paired with the model at each corner."; \
+	  for corner in tt ss_cold ff_hot; do \
+	    signoff sim benches/dense.toml model_match --corner $$corner --out build/record/match.$$corner; \
+	  done; } > doc/records/match.txt 2>&1 || true
+	@cat doc/records/match.txt
+
 # Solver-option records. The tone deck stops on the kit's models (failure
 # notes, section 5), so both sides of each comparison run as the stand-in,
 # with the gate current off, through scripts/standin.py.
@@ -215,6 +226,33 @@ plot-tone:
 	@test -f build/standin/tone_tt/tone.dat || { echo "no stand-in tone record: run make standin"; exit 1; }
 	$(PYTHON) scripts/plot_tone.py build/standin/tone_tt/tone.dat --out doc/tone_tt.png \
 	  --title "tone bench at tt, stand-in with the PSP gate current off (make standin)"
+
+# Datasheet plots from the runs that make them. plot-psrr also reads the
+# supply_ripple records of make record-dense.
+PLOT_SIM = signoff sim $(CONFIG) $$bench --corner $$corner --out build/plot/$$bench.$$corner > build/plot/$$bench.$$corner.txt
+
+plot-response: all
+	rm -rf build/plot/model.*
+	@mkdir -p build/plot
+	bench=model; for corner in tt ss_cold ff_hot; do $(PLOT_SIM); done
+	$(PYTHON) scripts/plot_response.py $(foreach c,tt ss_cold ff_hot,$(c)=build/plot/model.$(c)/spec/model/$(c)/response.txt) \
+	  --out doc/response.png \
+	  --title "channel model with the extracted array, parameters at each corner (signoff sim of bench model, make plot-response)"
+
+plot-match: all
+	rm -rf build/plot/model_match.ss_cold
+	@mkdir -p build/plot
+	bench=model_match; corner=ss_cold; $(PLOT_SIM)
+	$(PYTHON) scripts/plot_match.py build/plot/model_match.ss_cold/spec/model_match/ss_cold --out doc/tone_match.png \
+	  --title "$$(printf 'model_match at ss_cold, extracted array against the model\n(signoff sim of bench model_match, make plot-match)')"
+
+plot-psrr: plot-response
+	@test -f build/record/dense/supply_ripple.tt/spec/values.csv || { echo "no supply_ripple records: run make record-dense"; exit 1; }
+	$(PYTHON) scripts/plot_psrr.py \
+	  "transistors, make record-dense=psrr=$$(ls build/record/dense/supply_ripple.*/spec/values.csv | paste -sd,)" \
+	  "transistors, mismatch samples, make record-dense=psrr_mismatch=build/record/dense/supply_ripple.tt/spec/values.csv" \
+	  "model, worst OTA coupling of 20 seeds=psrr_model=$$(ls build/plot/model.*/spec/values.csv | paste -sd,)" \
+	  --out doc/psrr.png --title "supply rejection at 201.6 Hz (make record-dense; signoff sim of bench model)"
 
 repro-stop: nogate-models
 	@mkdir -p doc/records

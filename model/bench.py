@@ -171,6 +171,7 @@ def compile_bench(values, folder, name, sources):
 
 
 def simulate(binary, folder, record, **settings):
+    settings.setdefault("vdd", float(os.environ.get("SIGNOFF_VDD", 1.2)))
     arguments = [f"+record={record}"] + [f"+{key}={value!r}" if isinstance(value, str)
                                          else f"+{key}={value:.12g}" for key, value in settings.items()]
     done = subprocess.run(["vvp", "-n", str(binary)] + arguments, cwd=folder,

@@ -89,6 +89,8 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--record", help="a tone record of an earlier transistor run, taken "
+                        "in place of the run (for records outside sign-off)")
     args = parser.parse_args(argv)
     for option in ("header", "netlist"):
         path = getattr(args, option)
@@ -106,8 +108,11 @@ def main(argv=None):
                            stop_s=stop + 1e-3)
     model_edges = edge_measure.edges_in_record(model, "tone", "vdd", bench.RELEASE_S, stop)
 
-    record = run_transistors(Path(args.header).resolve(), Path(args.netlist).resolve(),
-                             folder / "transistors")
+    if args.record:
+        record = read(args.record)
+    else:
+        record = run_transistors(Path(args.header).resolve(), Path(args.netlist).resolve(),
+                                 folder / "transistors")
     transistor_edges = edge_measure.edges_in_record(record, "v(tone)", "v(vdd)",
                                                     bench.RELEASE_S, stop)
 

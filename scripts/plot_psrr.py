@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_psrr.py  --  supply rejection at each corner from a sign-off table
+# plot_psrr.py  --  supply rejection at each corner from sign-off tables
 # ============================================================================
 
 import argparse
@@ -13,34 +13,38 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-ROWS = {"psrr": "transistors, extracted array",
-        "psrr_mismatch": "transistors, mismatch samples at tt",
-        "psrr_model": "model, worst OTA coupling"}
+
+
+def read_rows(paths, row):
+    """(corner, value) of one row from spec/values.csv files of signoff."""
+    found = []
+    for path in paths:
+        with open(path, newline="") as handle:
+            for entry in csv.DictReader(handle):
+                if entry["row"] == row and entry["value"]:
+                    found.append((entry["where"].split()[0], float(entry["value"])))
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot supply rejection at each corner.")
-    parser.add_argument("values", help="spec/values.csv of a signoff run")
+    parser.add_argument("series", nargs="+", metavar="LABEL=ROW=FILE[,FILE]",
+                        help="a legend label, the row, and the values.csv files that hold it")
     parser.add_argument("--out", required=True)
-    parser.add_argument("--title", required=True, help="names the run that made the table")
+    parser.add_argument("--title", required=True, help="names the runs that made the tables")
     args = parser.parse_args(argv)
 
-    found = {row: [] for row in ROWS}
-    with open(args.values, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            if entry["row"] in found and entry["value"]:
-                corner = entry["where"].split()[0].split(",")[0]
-                found[entry["row"]].append((corner, float(entry["value"])))
-    if not any(found.values()):
-        raise SystemExit(f"{args.values}: no supply-rejection rows with a value")
-
-    figure, axis = plt.subplots(figsize=(5.5, 3.0), dpi=100)
-    for offset, (row, label) in zip((-0.15, 0.0, 0.15), ROWS.items()):
-        places = [CORNERS.index(c) + offset for c, _ in found[row] if c in CORNERS]
-        values = [v for c, v in found[row] if c in CORNERS]
-        axis.plot(places, values, "o", markersize=4, label=label)
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    offsets = [0.2 * (k - (len(args.series) - 1) / 2) for k in range(len(args.series))]
+    for offset, series in zip(offsets, args.series):
+        label, row, files = series.split("=", 2)
+        found = [(c, v) for c, v in read_rows(files.split(","), row) if c in CORNERS]
+        if not found:
+            raise SystemExit(f"no values of row {row} in {files}")
+        axis.plot([CORNERS.index(c) + offset for c, _ in found], [v for _, v in found],
+                  "o", markersize=4, label=label)
     axis.axhline(40.0, color="red", linewidth=0.6, label="limit 40 dB")
-    axis.axhline(55.0, color="grey", linewidth=0.6, linestyle="--", label="goal 55 dB (tt)")
+    axis.axhline(55.0, color="grey", linewidth=0.6, linestyle="--", label="goal 55 dB at tt")
     axis.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8)
     axis.set_ylabel("supply rejection at 201.6 Hz (dB)", fontsize=8)
     axis.tick_params(labelsize=7)

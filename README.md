@@ -15,7 +15,7 @@ aitch-squelch is the sub-audio channel of a land-mobile radio's signalling chip 
 
 Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. The ladder's capacitor array is drawn, passes DRC and LVS, and every channel bench simulates its extracted netlist. Every block bench has also been run at the crossed corners of supply, temperature and passives (section 4).
 
-The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" at clock edges or in the supply ramp of some runs, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:'. `make standin` records their figures on a scratch copy of the models with the gate current off, `make record-dense` runs them on the kit's models with shorter steps, and `doc/failures.md` (sections 5, 22 and 23) lists every run tried. The channel model and the decoder are not built yet.
+The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" at clock edges or in the supply ramp of some runs, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:'. `make standin` records their figures on a scratch copy of the models with the gate current off, `make record-dense` runs them on the kit's models with shorter steps, and `doc/failures.md` (sections 5, 22 and 23) lists every run tried. The real-number channel model (`model/squelch_model.sv`) meets every model row at the three corners with parameters that its bench simulates at each corner from the blocks and the extracted array, and the decoder (`rtl/ctcss_decoder.sv`) names all 50 standard tones through it. model_match, which compares the two, has a figure where its transistor run completes. The datasheet is `doc/datasheet.md`.
 
 ## 2 Results
 
@@ -32,7 +32,21 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configu
 | psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 46.2 | ff_hot | 6.2 | tt at 12.09 ms | 69.7, 67.8, 49.7 at tt, ss_cold, ff_hot | 94.8 (ff_hot) |
 | psrr_mismatch, four samples at tt (dB) | 40 | 52.9 | tt, sample 2 | 12.9 | sample 3 at 12.71 ms | 52.1 to 66.7, all four | not run |
 | psrr_stretch (dB, gates nothing) | 55 at tt | none | | | tt at 12.09 ms | 69.7 | 101.8 (tt) |
+| flatness, model (dB) | 1.0 | 0.566 | ff_hot | 0.434 | | | |
+| attenuation_300, model (dB) | 30 | 33.52 | tt | 3.52 | | | |
+| tone_edges, model, 60 to 200 ms (%) | 5 | 0.617 | tt | 4.38 | | | |
+| psrr_model, worst OTA coupling of 20 seeds (dB) | 40 | 55.6 | ss_cold | 15.6 | | | |
+| tones_named, model and decoder (of 50) | 48 | 50 | every corner | 2 | | | |
+| false_opens, model and decoder | 0 | 0 | every corner | 0 | | | |
+| model_match, transistors against the model (us) | 100 | 6.0 | ss_cold | 94.0 | tt at 7.86 ms, ff_hot at 1.16 ms | 11.3 at tt, 7.5 at ss_cold (make record-match) | |
+| decoder_bench, failures at tt | 0 | 0 | tt | 0 | | | |
+| decoder_reset, unknown output bits | 0 | 0 | tt | 0 | | | |
+| flow_setup, worst slack at slow and fast, 5 % derate (ns) | 0 | FLOW_SETUP | FLOW_SETUP_CORNER | FLOW_SETUP | | | |
+| flow_hold, same (ns) | 0 | FLOW_HOLD | FLOW_HOLD_CORNER | FLOW_HOLD | | | |
+| flow_violations, detailed route | 0 | FLOW_DRC | | FLOW_DRC | | | |
 | array_flatness (dB, signoff/cap_array.toml) | 1.0 | 0.512 | ff_hot | 0.488 | | | |
+
+The model, model_match and decoder figures come from `signoff sim` of benches model, model_match and decoder on 2026-12-20 (the same benches that CI runs), the flow figures from `make flow`; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds.
 
 The supply rejection fell from 98.2 dB with the schematic array to 46.2 dB at ff_hot with the extracted one (70.4 dB at ss_cold); a `signoff sim` at tt before the last anti-alias change read 60.4 dB and the dense record reads 69.7 dB at tt and 49.7 dB at ff_hot, a spread of several decibels that section 18 of the failure notes puts down to the solver's tolerance. The drawn array couples the two halves of the ladder unequally, by up to 24 fF between summing and top-plate nets of different integrators; the path from the rail has not been isolated yet (failure notes, section 24). The row holds with 6.2 dB to spare.
 
@@ -120,7 +134,7 @@ The first record also found the OTA bench reading a common-mode margin of 0 at s
 
 ## 5 Set-up and use
 
-The project needs the tools of this machine kind (xschem, Magic, ngspice 45, KLayout for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. `PDK_ROOT` must be set in the environment. On a fresh machine these two commands do the whole set-up; the first builds the netlists, draws and extracts the capacitor array, and runs the tone bench at typical and prints its figures, the second runs the tests.
+The project needs the tools of this machine kind (xschem, Magic, ngspice 45, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys with read_slang, KLayout for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. `PDK_ROOT` must be set in the environment. On a fresh machine these two commands do the whole set-up; the first builds the netlists, draws and extracts the capacitor array, and runs the tone bench at typical and prints its figures, the second runs the tests.
 
 ```
 python3 -m pip install -r requirements.txt && make tone
@@ -138,6 +152,9 @@ make test
 | `make record-reltol` | tone and supply_ripple at tt with reltol 1e-3 and abstol 1e-10 against 3e-4 and against 1e-4 (`reltol.txt`) |
 | `make record-rshunt` | tone at tt with rshunt 1e12 and 1e13 (`rshunt.txt`) |
 | `make records` | the passives at every corner and the tone at ss_cold with a source common mode of 0.40 and 0.60 V (`passives.txt`, `source_cm.txt`) |
+| `make record-match` | model_match on the tone records that `make record-dense` leaves in `build/record`, at every corner (`match.txt`) |
+
+`make plot-response`, `make plot-match` and `make plot-psrr` rerun the model benches (and model_match at ss_cold) and write the datasheet's plots, `make flow` runs the decoder's OpenROAD flow into `build/flow`, and `make reset-test` runs the decoder's reset test.
 
 The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshunt` are a copy of the kit's model files with `swigate` set to 0, made under `build/nogate` by `make nogate-models`; they are never committed and give no signed-off figure. The records of `standin`, `repro-stop`, `record-reltol`, `record-rshunt` and `records` were made with the schematic array and its estimated wire loads, before the array was drawn, and have not been rerun since.
 
@@ -151,9 +168,13 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 | `benches/` | ngspice decks and the listed bench clock (`clock.inc`); `benches/blocks/` holds the block benches, `benches/repro/` the stop reproductions, and `crossed.toml` and `dense.toml` the configurations of two record targets |
 | `scripts/` | ladder ratios (typed by hand into `xschem/cap_array.sch`, whose netlist `layout/cap_array.tcl` reads), the bench clock's writer, the stand-in and reproduction runners, the build check for the extracted array, the tone and layout plots |
 | `measure/` | edge-period, ripple-fit, iteration-count and array-ratio measurements used by the benches |
-| `tests/` | tests of the measurements, the ratios, the clock and the build check; `tests/faults/` holds planted faults |
+| `model/` | the real-number channel model and its Icarus testbenches, the block characterisation and its decks, and the model, model_match and decoder benches |
+| `rtl/` | the CTCSS decoder |
+| `benches/logic/` | the decoder's reset test and its unit testbench |
+| `flow/` | the decoder's OpenROAD flow settings, constraints and script |
+| `tests/` | tests of the measurements, the ratios, the clock, the build check, the model, the characterisation and the decoder; `tests/faults/` holds planted faults |
 | `signoff/` | sign-off configurations of the channel and of the array, the locked limits and the pending list |
-| `doc/` | design review table, failure notes, recorded runs (`doc/records/`), the tone plot and the array picture |
+| `doc/` | datasheet, design review table, failure notes, recorded runs (`doc/records/`), the plots and the array picture |
 
 ## 7 Run time
 

@@ -143,3 +143,11 @@ A fourth attempt at the stops of section 5 ran on a scratch copy of the schemati
 ## 24 Supply rejection with the extracted array
 
 The supply rejection at tt fell from 98.3 dB with the schematic array to 60.4 dB with the extracted one, and at ff_hot from 98.2 to 46.2 dB; ss_cold reads 70.4 dB. The row still holds, by 6.2 dB at ff_hot. The extracted array couples the two halves of the ladder unequally: the largest couplings between nets of different integrators are 24 fF (v1_sump to v5_sumn against 0 fF for v1_sumn to v5_sump) and 21 fF (v5_topp to v3_sumn), from the nested TopMetal1 spines, while the capacitors' own halves agree within 0.043 %. Both ends of those couplings sit at the input common mode, which carries the rail ripple that reaches vcmi, so the path by which the ripple becomes differential has not been isolated yet. Not yet run: the channel with the array's inter-net couplings removed, which would tell whether the spines are the cause. Spines ordered so that each p net and its n net lie in mirror positions would make these couplings equal on both halves.
+
+## 25 Model match on the tone bench's stops
+
+The model_match bench runs the tone bench's deck for 15 ms on transistors, and the run stops with "timestep too small" exactly where the tone bench does, at 7.86 ms at tt and 1.16 ms at ff_hot, so the row has a figure only at ss_cold (6.0 us against 100). The stops are those of section 5. On the tone records that `make record-dense` leaves, `make record-match` pairs the edges with the model at 11.3 us at tt and 7.5 us at ss_cold; its ff_hot record ends at 15.16 ms, short of the 15.5 ms that the window needs. The row stays pending under 'tool:'.
+
+## 26 Model comparator dropped an edge decided just before a clock event
+
+The first decoder run through the channel model missed the 203.5 Hz tone: one rising edge in about eleven periods was lost, and the eight-period counts read 11,137 and 11,146 cycles against 9,907. The model plans each threshold crossing of the smoothed output at a clock event and withdraws the plan if the next event comes first, but it withdrew the delayed output edge as well when the crossing fell within the comparator's delay before that event. The decision now changes at the crossing and the output follows it through a delayed assignment that is never withdrawn; a test moves the rising delay by 100 us and checks that every rising edge, and no falling edge, moves by exactly that.

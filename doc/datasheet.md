@@ -1,0 +1,135 @@
+# aitch-squelch datasheet
+
+## 1 Function
+
+aitch-squelch is the sub-audio channel of a land-mobile radio's signalling chip on IHP SG13G2. It takes the received audio, removes the voice band with a fully differential fifth-order elliptic switched-capacitor low-pass clocked at 8.064 kHz, and squares the remaining CTCSS tone (67.0 to 254.1 Hz) for the tone decoder `ctcss_decoder`, which names the standard tone by counting a 252 kHz clock over eight tone periods. Supply ripple on the shared 1.2 V rail reaches the ladder as common mode, which the switched-capacitor common-mode feedback of each OTA removes.
+
+```
+ inp ─┐  ┌──────────┐   ┌──────────────────────────────┐   ┌────────┐   ┌────────────┐
+      ├─►│ aa_filter├──►│ ladder: 5 LDI integrators    ├──►│ smooth ├──►│ comparator ├──► tone ──► ctcss_decoder ──► code, valid
+ inn ─┘  │ 2 RC     │   │ ota x5, sw, cap_array, reset │   │ RC     │   │ Schmitt    │            252 kHz
+         └──────────┘   └──────────────▲───────────────┘   └────────┘   └─────▲──────┘
+                          clk ─► clkgen ┘ p1, p2, early phases, rst          │
+                          ibias ─► bias ── vbp, vbpc, vbnc, vbn, vcmi, vcmo ──┘
+```
+
+The anti-alias section is two RC sections of rppd resistors and cap_cmim capacitors. The ladder is the leapfrog of a doubly terminated LC prototype (0.5 dB ripple, 34 dB stopband) mapped to LDI integrators, whose source and load terminations take opposite half-delays. Its capacitors are one common-centroid array of 250 fF units with both halves interleaved, drawn in Magic and simulated after extraction. The smoothing RC removes the clock steps, and an NMOS Schmitt comparator with about 20 mV of hysteresis at vcmo drives `tone`.
+
+## 2 Ports
+
+The channel cell `squelch` has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, shared with the decoder logic; ground |
+| inp, inn | input | received audio, differential, common mode 0.50 V |
+| clk | input | 8.064 kHz, 50 % duty, CMOS levels; phase 1 while high |
+| rst_n | input | reset, active low; holds every integrator at zero differential charge and tone low |
+| ibias | input | 1 uA bias current, sunk by the cell |
+| tone | output | squared tone, CMOS levels |
+
+The decoder `ctcss_decoder` has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 252 kHz |
+| rst_n | input | asynchronous reset, active low |
+| tone | input | comparator output, asynchronous to clk |
+| code[5:0] | output | standard tone number 1 to 50, 0 for none |
+| valid | output | asserted while code names a tone |
+
+## 3 Operating conditions
+
+Every row is judged at the three corners below. The rows on the model take their parameters from block simulations at the same corner.
+
+| Corner | Devices | Supply (V) | Temperature (C) | Resistors, capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.20 | 27 | typical |
+| ss_cold | slow | 1.08 | -20 | worst case |
+| ff_hot | fast | 1.32 | 85 | best case |
+
+The benches drive the channel through 10 kOhm on each input, with 20 ns clock edges, and release rst_n 0.5 ms after the operating point at full supply. The tone test is a 203.5 Hz tone at 100 mVrms with a 1 kHz interferer at 200 mVrms, differential, both starting at release from zero phase. The supply test is 50 mVpp at 201.6 Hz on the rail from release.
+
+## 4 Specification
+
+The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). The transistor figures come from the `signoff run signoff/squelch.toml` of `.ci/run` on 2026-12-20, the model and decoder figures from `signoff sim` of benches model, model_match and decoder on 2026-12-20, and the flow figures from `make flow` on 2026-12-20.
+
+| Row | Limit | tt | ss_cold | ff_hot | Margin | From |
+|---|---|---|---|---|---|---|
+| function_tt, period error 10 to 25 ms (%) | at most 5 | stops at 7.86 ms | | | none | extracted array |
+| function, period error 10 to 25 ms (%) | at most 5 | stops at 7.86 ms | 0.99 | stops at 1.16 ms | 4.01 where measured | extracted array |
+| power (uW) | at most 150 at tt | stops at 7.86 ms | | | none | extracted array |
+| stability_dm, phase margin (deg) | at least 60 | 79.8 | 80.3 | 78.9 | 18.9 | schematic OTA with its loads |
+| stability_cm, phase margin (deg) | at least 45 | 58.9 | 58.3 | 59.8 | 13.3 | schematic OTA with its loads |
+| startup (ms) | at most 5 | stops at 58 us | stops at 72 us | 0.12 | 4.88 where measured | extracted array |
+| psrr (dB) | at least 40 | stops at 12.09 ms | 70.4 | 46.2 | 6.2 where measured | extracted array |
+| psrr_mismatch, four samples at tt (dB) | at least 40 | 64.1, 52.9, stops, 70.1 | | | 12.9 where measured | extracted array |
+| psrr_stretch (dB, gates nothing) | at least 55 at tt | stops at 12.09 ms | | | none | extracted array |
+| flatness, 67.0 to 254.1 Hz (dB) | at most 1.0 | 0.551 | 0.558 | 0.566 | 0.434 | model |
+| attenuation_300, 150 Hz over 300 Hz (dB) | at least 30 | 33.52 | 33.54 | 33.54 | 3.52 | model |
+| tone_edges, period error 60 to 200 ms (%) | at most 5 | 0.617 | 0.356 | 0.483 | 4.38 | model |
+| psrr_model (dB) | at least 40 | 62.7 | 55.6 | 59.3 | 15.6 | model |
+| tones_named (of 50) | at least 48 | 50 | 50 | 50 | 2 | model and decoder |
+| false_opens (tones) | at most 0 | 0 | 0 | 0 | 0 | model and decoder |
+| model_match, edge error (us) | at most 100 | stops at 7.86 ms | 6.0 | stops at 1.16 ms | 94.0 where measured | extracted array and model |
+| decoder_bench (failures) | at most 0 | 0 | | | 0 | decoder around the model at tt |
+| decoder_reset (unknown output bits) | at most 0 | 0 | | | 0 | decoder in Icarus |
+| flow_setup, worst slack (ns) | at least 0 | FLOW_SETUP | | | FLOW_SETUP | routed decoder, slow and fast |
+| flow_hold, worst slack (ns) | at least 0 | FLOW_HOLD | | | FLOW_HOLD | routed decoder, slow and fast |
+| flow_violations | at most 0 | FLOW_DRC | | | FLOW_DRC | routed decoder |
+| array_flatness (dB, signoff/cap_array.toml) | at most 1.0 | 0.511 | 0.511 | 0.512 | 0.488 | extracted array, ideal OTAs |
+
+The rows that stop stand in `signoff/pending` under 'tool:' with their recorded figures. On the kit's models with 0.5 us steps and densely listed clock edges (`make record-dense`, not signed off), tone at tt reads 1.12 % and 51.1 uW, supply_ripple reads 69.7, 67.8 and 49.7 dB at tt, ss_cold and ff_hot and 52.1 to 66.7 dB over the four samples, startup reads 0.12 ms at tt and ff_hot, and model_match on those records reads 11.3 us at tt and 7.5 us at ss_cold (`make record-match`).
+
+The model's supply rejection counts each OTA's own coupling, the worst of 20 mismatch seeds with the sign that adds at the output. The transistor figure at ff_hot is lower than the model's, because the drawn array couples the two halves of the ladder unequally by up to 24 fF, a path that the model does not hold (failure notes, section 24). The plot below gives both at each corner.
+
+![Supply rejection at each corner](psrr.png)
+
+## 5 Filter response
+
+The response below is the model's, from the input pins to the ladder output, with the anti-alias section, the capacitances of the extracted array and each OTA's lowest gain of 20 mismatch seeds at each corner. The passband ripple is that of the 0.5 dB prototype plus the anti-alias droop.
+
+![Model response at each corner](response.png)
+
+The model's parameters at each corner come from the block simulations that the model bench makes before every run.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA DC gain, lowest of 5 positions and 20 seeds (dB) | 70.1 | 73.2 | 66.1 |
+| OTA supply coupling referred to the input, largest of 5 positions and 20 seeds (dB) | -83.4 | -74.9 | -80.2 |
+| Comparator thresholds, rising and falling (mV) | 10.95, -10.88 | 9.32, -9.30 | 12.50, -12.37 |
+| Comparator delay, 10 mV overdrive (us) | 0.41 | 0.38 | 0.39 |
+| Anti-alias poles (Hz) | 1,767 and 2,952 | 1,496 and 2,505 | 2,113 and 3,527 |
+| Smoothing pole (Hz) | 1,628 | 1,357 | 1,984 |
+
+## 6 Tone run
+
+The model steps at each clock phase. The anti-alias section is integrated exactly for an input that is linear between steps, with the ladder's input capacitor on its output in phase 2. The ladder follows the charge balance of each summing node with the OTA's finite gain and input-referred supply coupling, and the smoothed output is one exponential between steps, so that each comparator edge is placed at its exact threshold crossing plus the comparator's delay. The plot compares the model with the channel on transistors over the model_match run at ss_cold, the corner at which that run completes.
+
+![Tone run, transistors against the model](tone_match.png)
+
+## 7 Decoder
+
+The decoder synchronises tone with two flip-flops and waits 60 ms after reset. It then counts 252 kHz cycles over eight tone periods, back to back, and searches its table one entry a cycle for the tone whose nominal count lies within 0.6 % of the count. A tone is named when two successive counts agree, and valid falls after a count that names nothing or 25 ms without an edge. Through the model with the interferer, every one of the 50 tones is named at every corner, 125 ms (254.1 Hz) to 301 ms (67.0 Hz) after release, and the interferer alone names none; there is no listed miss. The table below is printed by `scripts/tone_table.py` from the decoder's source.
+
+TONE_TABLE
+
+The decoder goes through the kit's stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, `make flow`) with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5 % derate on both corners.
+
+FLOW_TABLE
+
+## 8 Power, area and run times
+
+The tone run at tt stops before its end on the kit's models, so power has no signed-off figure. The dense record reads 51.1 uW at tt, and the signed-off tone run at ss_cold reads 44.4 uW, against the 150 uW limit.
+
+The drawn part of the channel is the capacitor array, 305.9 by 384.0 um (0.117 mm2). The other cells are schematics. FLOW_AREA
+
+The figures below are wall times on 8 cores of this machine, each run on one ngspice thread.
+
+| Run | Time |
+|---|---|
+| model bench at one corner (characterisation of the array, OTAs over 20 seeds, comparator and passives, then the model) | 211 to 245 s |
+| model_match at ss_cold (15.5 ms on transistors, then the model) | 1,137 s |
+| decoder bench (characterisation at tt, 50 tones and the interferer alone, reset test) | 168 s |
+| decoder flow, synthesis to routed layout and timing | FLOW_TIME |
+| `signoff run signoff/squelch.toml`, whole | CI_TIME |
