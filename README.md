@@ -41,12 +41,12 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configu
 | model_match, transistors against the model (us) | 100 | 6.0 | ss_cold | 94.0 | tt at 7.86 ms, ff_hot at 1.16 ms | 11.3 at tt, 7.5 at ss_cold (make record-match) | |
 | decoder_bench, failures at tt | 0 | 0 | tt | 0 | | | |
 | decoder_reset, unknown output bits | 0 | 0 | tt | 0 | | | |
-| flow_setup, worst slack at slow and fast, 5 % derate (ns) | 0 | FLOW_SETUP | FLOW_SETUP_CORNER | FLOW_SETUP | | | |
-| flow_hold, same (ns) | 0 | FLOW_HOLD | FLOW_HOLD_CORNER | FLOW_HOLD | | | |
-| flow_violations, detailed route | 0 | FLOW_DRC | | FLOW_DRC | | | |
+| flow_setup, worst slack at slow and fast, 5 % derate (ns) | 0 | 9.71 | slow | 9.71 | | | |
+| flow_hold, same (ns) | 0 | 0.112 | fast | 0.112 | | | |
+| flow_violations, detailed route | 0 | 0 | | 0 | | | |
 | array_flatness (dB, signoff/cap_array.toml) | 1.0 | 0.512 | ff_hot | 0.488 | | | |
 
-The model, model_match and decoder figures come from `signoff sim` of benches model, model_match and decoder on 2026-12-20 (the same benches that CI runs), the flow figures from `make flow`; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds.
+The model, model_match and decoder figures come from `signoff sim` of benches model, model_match and decoder on 2026-12-20 (the same benches that CI runs), the flow figures from `signoff sim` of bench flow; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds.
 
 The supply rejection fell from 98.2 dB with the schematic array to 46.2 dB at ff_hot with the extracted one (70.4 dB at ss_cold); a `signoff sim` at tt before the last anti-alias change read 60.4 dB and the dense record reads 69.7 dB at tt and 49.7 dB at ff_hot, a spread of several decibels that section 18 of the failure notes puts down to the solver's tolerance. The drawn array couples the two halves of the ladder unequally, by up to 24 fF between summing and top-plate nets of different integrators; the path from the rail has not been isolated yet (failure notes, section 24). The row holds with 6.2 dB to spare.
 

@@ -52,7 +52,7 @@ The benches drive the channel through 10 kOhm on each input, with 20 ns clock ed
 
 ## 4 Specification
 
-The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). The transistor figures come from the `signoff run signoff/squelch.toml` of `.ci/run` on 2026-12-20, the model and decoder figures from `signoff sim` of benches model, model_match and decoder on 2026-12-20, and the flow figures from `make flow` on 2026-12-20.
+The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). The transistor figures come from the `signoff run signoff/squelch.toml` of `.ci/run` on 2026-12-20, the model and decoder figures from `signoff sim` of benches model, model_match and decoder on 2026-12-20, and the flow figures from `signoff sim` of bench flow on 2026-12-20.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | From |
 |---|---|---|---|---|---|---|
@@ -74,9 +74,9 @@ The table gives each row of the specification with its limit, its figure at each
 | model_match, edge error (us) | at most 100 | stops at 7.86 ms | 6.0 | stops at 1.16 ms | 94.0 where measured | extracted array and model |
 | decoder_bench (failures) | at most 0 | 0 | | | 0 | decoder around the model at tt |
 | decoder_reset (unknown output bits) | at most 0 | 0 | | | 0 | decoder in Icarus |
-| flow_setup, worst slack (ns) | at least 0 | FLOW_SETUP | | | FLOW_SETUP | routed decoder, slow and fast |
-| flow_hold, worst slack (ns) | at least 0 | FLOW_HOLD | | | FLOW_HOLD | routed decoder, slow and fast |
-| flow_violations | at most 0 | FLOW_DRC | | | FLOW_DRC | routed decoder |
+| flow_setup, worst slack (ns) | at least 0 | 9.71 (slow) | | | 9.71 | routed decoder, slow and fast |
+| flow_hold, worst slack (ns) | at least 0 | 0.112 (fast) | | | 0.112 | routed decoder, slow and fast |
+| flow_violations | at most 0 | 0 | | | 0 | routed decoder |
 | array_flatness (dB, signoff/cap_array.toml) | at most 1.0 | 0.511 | 0.511 | 0.512 | 0.488 | extracted array, ideal OTAs |
 
 The rows that stop stand in `signoff/pending` under 'tool:' with their recorded figures. On the kit's models with 0.5 us steps and densely listed clock edges (`make record-dense`, not signed off), tone at tt reads 1.12 % and 51.1 uW, supply_ripple reads 69.7, 67.8 and 49.7 dB at tt, ss_cold and ff_hot and 52.1 to 66.7 dB over the four samples, startup reads 0.12 ms at tt and ff_hot, and model_match on those records reads 11.3 us at tt and 7.5 us at ss_cold (`make record-match`).
@@ -112,17 +112,54 @@ The model steps at each clock phase. The anti-alias section is integrated exactl
 
 The decoder synchronises tone with two flip-flops and waits 60 ms after reset. It then counts 252 kHz cycles over eight tone periods, back to back, and searches its table one entry a cycle for the tone whose nominal count lies within 0.6 % of the count. A tone is named when two successive counts agree, and valid falls after a count that names nothing or 25 ms without an edge. Through the model with the interferer, every one of the 50 tones is named at every corner, 125 ms (254.1 Hz) to 301 ms (67.0 Hz) after release, and the interferer alone names none; there is no listed miss. The table below is printed by `scripts/tone_table.py` from the decoder's source.
 
-TONE_TABLE
+| No. | Tone (Hz) | Nominal count | Window | No. | Tone (Hz) | Nominal count | Window |
+|---|---|---|---|---|---|---|---|
+| 1 | 67.0 | 30,089.6 | 29,911 to 30,271 | 26 | 156.7 | 12,865.3 | 12,789 to 12,943 |
+| 2 | 69.3 | 29,090.9 | 28,918 to 29,266 | 27 | 159.8 | 12,615.8 | 12,541 to 12,691 |
+| 3 | 71.9 | 28,038.9 | 27,872 to 28,208 | 28 | 162.2 | 12,429.1 | 12,355 to 12,504 |
+| 4 | 74.4 | 27,096.8 | 26,936 to 27,260 | 29 | 165.5 | 12,181.3 | 12,109 to 12,254 |
+| 5 | 77.0 | 26,181.8 | 26,026 to 26,339 | 30 | 167.9 | 12,007.1 | 11,936 to 12,079 |
+| 6 | 79.7 | 25,294.9 | 25,144 to 25,447 | 31 | 171.3 | 11,768.8 | 11,699 to 11,839 |
+| 7 | 82.5 | 24,436.4 | 24,291 to 24,583 | 32 | 173.8 | 11,599.5 | 11,531 to 11,669 |
+| 8 | 85.4 | 23,606.6 | 23,466 to 23,749 | 33 | 177.3 | 11,370.6 | 11,303 to 11,439 |
+| 9 | 88.5 | 22,779.7 | 22,644 to 22,917 | 34 | 179.9 | 11,206.2 | 11,140 to 11,273 |
+| 10 | 91.5 | 22,032.8 | 21,902 to 22,165 | 35 | 183.5 | 10,986.4 | 10,921 to 11,052 |
+| 11 | 94.8 | 21,265.8 | 21,139 to 21,394 | 36 | 186.2 | 10,827.1 | 10,763 to 10,892 |
+| 12 | 97.4 | 20,698.2 | 20,575 to 20,823 | 37 | 189.9 | 10,616.1 | 10,553 to 10,680 |
+| 13 | 100.0 | 20,160.0 | 20,040 to 20,281 | 38 | 192.8 | 10,456.4 | 10,395 to 10,519 |
+| 14 | 103.5 | 19,478.3 | 19,363 to 19,595 | 39 | 196.6 | 10,254.3 | 10,194 to 10,316 |
+| 15 | 107.2 | 18,806.0 | 18,694 to 18,919 | 40 | 199.5 | 10,105.3 | 10,045 to 10,166 |
+| 16 | 110.9 | 18,178.5 | 18,071 to 18,288 | 41 | 203.5 | 9,906.6 | 9,848 to 9,966 |
+| 17 | 114.8 | 17,561.0 | 17,457 to 17,666 | 42 | 206.5 | 9,762.7 | 9,705 to 9,821 |
+| 18 | 118.8 | 16,969.7 | 16,869 to 17,072 | 43 | 210.7 | 9,568.1 | 9,512 to 9,625 |
+| 19 | 123.0 | 16,390.2 | 16,293 to 16,489 | 44 | 218.1 | 9,243.5 | 9,189 to 9,299 |
+| 20 | 127.3 | 15,836.6 | 15,743 to 15,932 | 45 | 225.7 | 8,932.2 | 8,879 to 8,986 |
+| 21 | 131.8 | 15,295.9 | 15,205 to 15,388 | 46 | 229.1 | 8,799.7 | 8,748 to 8,852 |
+| 22 | 136.5 | 14,769.2 | 14,682 to 14,858 | 47 | 233.6 | 8,630.1 | 8,579 to 8,682 |
+| 23 | 141.3 | 14,267.5 | 14,183 to 14,353 | 48 | 241.8 | 8,337.5 | 8,288 to 8,387 |
+| 24 | 146.2 | 13,789.3 | 13,708 to 13,872 | 49 | 250.3 | 8,054.3 | 8,007 to 8,102 |
+| 25 | 151.4 | 13,315.7 | 13,237 to 13,396 | 50 | 254.1 | 7,933.9 | 7,887 to 7,981 |
 
 The decoder goes through the kit's stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, `make flow`) with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5 % derate on both corners.
 
-FLOW_TABLE
+The routed decoder has the figures below. The worst setup slack is that of the tone input, whose path into the synchroniser is bounded at 10 ns because tone has no clock of its own; register-to-register paths keep about 3,173 ns of setup slack in the 3,968 ns period. The worst hold slack is that of the code[4] register to its output at the fast corner.
+
+| Figure | Value |
+|---|---|
+| Cells (flip-flops) | 991 (71) |
+| Cell area (um2) | 12,699 |
+| Core, utilisation | 176 by 174 um, 41 % |
+| Worst setup slack, slow corner (ns) | 9.71 |
+| Worst hold slack, fast corner (ns) | 0.112 (0.335 at the slow corner) |
+| Detailed-route violations | 0 |
+
+Two parts of that check are left out and stand in `signoff/pending`. The router cannot check the via enclosure rules that the platform writes without a cut class, and no KLayout rule check of the routed decoder was run. Both timing corners read the flow's one nominal extraction, where minimum RC at the fast corner would move the hold slack.
 
 ## 8 Power, area and run times
 
 The tone run at tt stops before its end on the kit's models, so power has no signed-off figure. The dense record reads 51.1 uW at tt, and the signed-off tone run at ss_cold reads 44.4 uW, against the 150 uW limit.
 
-The drawn part of the channel is the capacitor array, 305.9 by 384.0 um (0.117 mm2). The other cells are schematics. FLOW_AREA
+The drawn part of the channel is the capacitor array, 305.9 by 384.0 um (0.117 mm2). The other cells of the channel are schematics. The routed decoder's core is 176 by 174 um.
 
 The figures below are wall times on 8 cores of this machine, each run on one ngspice thread.
 
@@ -131,5 +168,5 @@ The figures below are wall times on 8 cores of this machine, each run on one ngs
 | model bench at one corner (characterisation of the array, OTAs over 20 seeds, comparator and passives, then the model) | 211 to 245 s |
 | model_match at ss_cold (15.5 ms on transistors, then the model) | 1,137 s |
 | decoder bench (characterisation at tt, 50 tones and the interferer alone, reset test) | 168 s |
-| decoder flow, synthesis to routed layout and timing | FLOW_TIME |
+| decoder flow, synthesis to routed layout and timing, 2 threads | 379 to 443 s |
 | `signoff run signoff/squelch.toml`, whole | CI_TIME |
