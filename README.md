@@ -172,7 +172,7 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 | `rtl/` | the CTCSS decoder |
 | `benches/logic/` | the decoder's reset test and its unit testbench |
 | `flow/` | the decoder's OpenROAD flow settings, constraints and script |
-| `tests/` | tests of the measurements, the ratios, the clock, the build check, the model, the characterisation and the decoder; `tests/faults/` holds planted faults |
+| `tests/` | tests of the measurements, the ratios, the clock, the build check, the model, the characterisation and the decoder testbenches; `tests/faults/` holds planted faults |
 | `signoff/` | sign-off configurations of the channel and of the array, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, failure notes, recorded runs (`doc/records/`), the plots and the array picture |
 
