@@ -151,3 +151,7 @@ The model_match bench runs the tone bench's deck for 15 ms on transistors, and t
 ## 26 Model comparator dropped an edge decided just before a clock event
 
 The first decoder run through the channel model missed the 203.5 Hz tone: one rising edge in about eleven periods was lost, and the eight-period counts read 11,137 and 11,146 cycles against 9,907. The model plans each threshold crossing of the smoothed output at a clock event and withdraws the plan if the next event comes first, but it withdrew the delayed output edge as well when the crossing fell within the comparator's delay before that event. The decision now changes at the crossing and the output follows it through a delayed assignment that is never withdrawn; a test moves the rising delay by 100 us and checks that every rising edge, and no falling edge, moves by exactly that.
+
+## 27 Decoder flow
+
+With a clock-tree buffer distance of 100 um the root buffer drove all 16 leaf buffers of the decoder's core, against the library's fanout limit of 8; 50 um mends it. The first timing script left tone without an input delay, so OpenSTA reported the synchroniser's first stage as unconstrained; tone now has an input delay of 0 on clk besides its 10 ns bound. The router's own rule check warns that it cannot check the via enclosure rules that the platform writes without a cut class, and both timing corners read one nominal extraction, so those two parts stay listed in `signoff/pending`.
