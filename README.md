@@ -46,7 +46,7 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configu
 | flow_violations, detailed route | 0 | 0 | | 0 | | | |
 | array_flatness (dB, signoff/cap_array.toml) | 1.0 | 0.512 | ff_hot | 0.488 | | | |
 
-The model, model_match and decoder figures come from `signoff sim` of benches model, model_match and decoder on 2026-12-20 (the same benches that CI runs), the flow figures from `signoff sim` of bench flow; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds.
+The model, model_match, decoder and flow figures come from the same `signoff run`, and `signoff sim` of those benches printed the same figures before it; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds.
 
 The supply rejection fell from 98.2 dB with the schematic array to 46.2 dB at ff_hot with the extracted one (70.4 dB at ss_cold); a `signoff sim` at tt before the last anti-alias change read 60.4 dB and the dense record reads 69.7 dB at tt and 49.7 dB at ff_hot, a spread of several decibels that section 18 of the failure notes puts down to the solver's tolerance. The drawn array couples the two halves of the ladder unequally, by up to 24 fF between summing and top-plate nets of different integrators; the path from the rail has not been isolated yet (failure notes, section 24). The row holds with 6.2 dB to spare.
 
@@ -180,4 +180,4 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 
 The plan budgets 600 Newton iterations per clock period on the whole channel. The channel benches read 1,150 to 1,490 at every corner, on the kit's models where a run completes and on the stand-in, about twice the budget; the clock generator alone reads 1,365 to 1,604 on its own bench (failure notes, sections 13 and 16). Each transient bench's time limit is set from that rate: 60 minutes for tone, 45 for supply_ripple and 30 for startup. The longest run, tone at ss_cold, completes in about 28 minutes on a quiet machine.
 
-The `signoff run signoff/squelch.toml` of this release took 2,204 s on 8 cores (the spec group 2,032 s, the planted fault 171 s), while `make record-dense` shared the machine at the lowest priority. `signoff run signoff/cap_array.toml` takes 44 s, of which DRC is 33 s. The previous release's build and `signoff run` under `taskset -c 0,1` took 3,843 s on 2 cores; runs that stop end early, and a channel whose every run completed would add about 80 minutes of simulation, which puts the 2-core time near CI's two-hour limit. The benches of `make record-dense` cost about twice the iterations and stay out of CI for that reason.
+`.ci/run` on a clean clone of this release took 2,769 s on 8 cores: the 175 tests 197 s, `signoff run signoff/cap_array.toml` about 30 s, and `signoff run signoff/squelch.toml` the rest, of which the specification rows took 2,089 s and the three planted faults 454 s. The model bench takes 211 to 245 s at one corner, most of it the characterisation of the OTAs over 20 mismatch seeds and of the comparator; model_match at ss_cold takes about 19 minutes, its transistor run being the tone bench's deck for 15.5 ms; the decoder's flow takes 380 to 440 s on two threads. The previous release's build and `signoff run` under `taskset -c 0,1` took 3,843 s on 2 cores; runs that stop end early, and a channel whose every run completed would add about 80 minutes of simulation, which puts the 2-core time near CI's two-hour limit. The benches of `make record-dense` cost about twice the iterations and stay out of CI for that reason. This release was not timed on 2 cores, and on 8 cores it runs past CI's 30-minute aim by about a quarter of an hour, most of it the transistor runs of model_match and the tone bench and the model fault's model benches at three corners.

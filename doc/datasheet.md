@@ -52,7 +52,7 @@ The benches drive the channel through 10 kOhm on each input, with 20 ns clock ed
 
 ## 4 Specification
 
-The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). The transistor figures come from the `signoff run signoff/squelch.toml` of `.ci/run` on 2026-12-20, the model and decoder figures from `signoff sim` of benches model, model_match and decoder on 2026-12-20, and the flow figures from `signoff sim` of bench flow on 2026-12-20.
+The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). Every figure comes from the `signoff run signoff/squelch.toml` of `.ci/run` on a clean clone on 2026-12-20; the `signoff sim` runs of benches model, model_match, decoder and flow made before it on the same day printed the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | From |
 |---|---|---|---|---|---|---|
@@ -169,4 +169,6 @@ The figures below are wall times on 8 cores of this machine, each run on one ngs
 | model_match at ss_cold (15.5 ms on transistors, then the model) | 1,137 s |
 | decoder bench (characterisation at tt, 50 tones and the interferer alone, reset test) | 168 s |
 | decoder flow, synthesis to routed layout and timing, 2 threads | 379 to 443 s |
-| `signoff run signoff/squelch.toml`, whole | CI_TIME |
+| `.ci/run` on a clean clone: build, 175 tests, both sign-off configurations | 2,769 s |
+| of which the specification rows of `signoff/squelch.toml` | 2,089 s |
+| of which its three planted faults | 454 s |
