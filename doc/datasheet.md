@@ -110,7 +110,7 @@ The model steps at each clock phase. The anti-alias section is integrated exactl
 
 ## 7 Decoder
 
-The decoder synchronises tone with two flip-flops and waits 60 ms after reset. It then counts 252 kHz cycles over eight tone periods, back to back, and searches its table one entry a cycle for the tone whose nominal count lies within 0.6 % of the count. A tone is named when two successive counts agree, and valid falls after a count that names nothing or 25 ms without an edge. Through the model with the interferer, every one of the 50 tones is named at every corner, 125 ms (254.1 Hz) to 301 ms (67.0 Hz) after release, and the interferer alone names none; there is no listed miss. The table below is printed by `scripts/tone_table.py` from the decoder's source.
+The decoder synchronises tone with two flip-flops and waits 60 ms after reset. It then counts 252 kHz cycles over eight tone periods, back to back, and searches its table one entry a cycle for the tone whose nominal count lies within 0.6 % of the count. A tone is named when two successive counts agree, and valid falls after a count that names nothing or 25 ms without an edge. Through the model with the interferer, every one of the 50 tones is named at every corner, 125 ms (254.1 Hz) to 301 ms (67.0 Hz) after release, and the interferer alone names none, so no miss is listed. The table below is printed by `scripts/tone_table.py` from the decoder's source.
 
 | No. | Tone (Hz) | Nominal count | Window | No. | Tone (Hz) | Nominal count | Window |
 |---|---|---|---|---|---|---|---|
@@ -159,7 +159,9 @@ Two parts of that check are left out and stand in `signoff/pending`. The router 
 
 The tone run at tt stops before its end on the kit's models, so power has no signed-off figure. The dense record reads 51.1 uW at tt, and the signed-off tone run at ss_cold reads 44.4 uW, against the 150 uW limit.
 
-The drawn part of the channel is the capacitor array, 305.9 by 384.0 um (0.117 mm2). The other cells of the channel are schematics. The routed decoder's core is 176 by 174 um.
+The drawn part of the channel is the capacitor array, 305.9 by 384.0 um (0.117 mm2), shown below as drawn by `layout/cap_array.tcl` (`make plot-layout`). The other cells of the channel are schematics. The routed decoder's core is 176 by 174 um.
+
+![Capacitor array](cap_array.png)
 
 The figures below are wall times on 8 cores of this machine, each run on one ngspice thread.
 
