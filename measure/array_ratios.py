@@ -6,9 +6,9 @@ import argparse
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
+from measure import ngspice
 from measure.waveform import MeasureError, run_command
 from scripts import ladder_ratios
 
@@ -49,15 +49,25 @@ def branch_table():
 # 1 V of AC, and the current into every other port's source gives the
 # capacitance from that net to it.
 
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
 def subckt_ports(netlist, cell=CELL):
-    text = Path(netlist).read_text()
-    joined = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)", joined,
-                      re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise MeasureError(f"{netlist}: no subcircuit {cell}")
-    ports = [p for p in match.group(1).split() if "=" not in p]
-    return [p.lower() for p in ports]
+    """Ports of the cell, from the netlist or a file that it includes, as a
+    bench's cell netlist includes the extracted array."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist}: no such file")
+    includes = INCLUDE.findall(netlist.read_text())
+    for path in [netlist] + [netlist.parent / name.strip("'\"") for name in includes]:
+        if not path.is_file():
+            continue
+        joined = re.sub(r"\n\+", " ", path.read_text())
+        match = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)", joined,
+                          re.IGNORECASE | re.MULTILINE)
+        if match:
+            return [p.lower() for p in match.group(1).split() if "=" not in p]
+    raise MeasureError(f"{netlist}: no subcircuit {cell}, neither in it nor in a file it includes")
 
 
 def capacitance_deck(header, netlist, ports):
@@ -197,17 +207,7 @@ def run_deck(header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "array_ratios.sp"
     deck.write_text(capacitance_deck(header, netlist, subckt_ports(netlist)))
-    log = folder / "array_ratios.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                              stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if done.returncode != 0:
-        raise MeasureError(f"{log}: ngspice exited {done.returncode}")
-    for line in text.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE):
-            raise MeasureError(f"{log}: {line.strip()}")
-    return text
+    return ngspice.run(deck)
 
 
 def main(argv=None):

@@ -170,15 +170,19 @@ def compile_bench(values, folder, name, sources):
     return binary
 
 
-def simulate(binary, folder, record, **settings):
-    settings.setdefault("vdd", float(os.environ.get("SIGNOFF_VDD", 1.2)))
-    arguments = [f"+record={record}"] + [f"+{key}={value!r}" if isinstance(value, str)
-                                         else f"+{key}={value:.12g}" for key, value in settings.items()]
-    done = subprocess.run(["vvp", "-n", str(binary)] + arguments, cwd=folder,
+def run_vvp(binary, folder, arguments=()):
+    done = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder,
                           capture_output=True, text=True)
     text = done.stdout + done.stderr
     if done.returncode != 0 or re.search(r"\b(error|fatal)\b", text, re.IGNORECASE):
         raise MeasureError(f"vvp {binary.name}: {text.strip()[-400:]}")
+    return text
+
+
+def simulate(binary, folder, record, **settings):
+    settings.setdefault("vdd", float(os.environ.get("SIGNOFF_VDD", 1.2)))
+    run_vvp(binary, folder, [f"+record={record}"] + [f"+{key}={value:.12g}"
+                                                     for key, value in settings.items()])
     return read(Path(folder) / record)
 
 
@@ -267,11 +271,8 @@ def supply_rejection(values, folder):
 def tone_decoding(values, folder):
     """The decoder's printout for every standard tone and the interferer alone."""
     binary = compile_bench(values, folder, "decoder", [MODEL, DECODER, TONES])
-    done = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
+    text = run_vvp(binary, folder)
     (Path(folder) / "decoder.log").write_text(text)
-    if done.returncode != 0 or re.search(r"\b(error|fatal)\b", text, re.IGNORECASE):
-        raise MeasureError(f"vvp {binary.name}: {text.strip()[-400:]}")
     return text
 
 

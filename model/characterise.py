@@ -7,16 +7,17 @@ import json
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
-from measure import array_ratios
+from measure import array_ratios, ngspice
 from measure.waveform import MeasureError, run_command
+from model import bench
 from scripts import ladder_ratios
 
 ROOT            = Path(__file__).resolve().parents[1]
 DECKS           = Path(__file__).resolve().parent / "decks"
 COMPARATOR_DECK = ROOT / "benches" / "blocks" / "comparator.sp"
+STAGE           = ROOT / "benches" / "ota_stage.inc"
 
 POSITIONS       = ("V1", "I2", "V3", "I4", "V5")
 SEEDS           = 20
@@ -78,10 +79,6 @@ def real_value(printed, name):
 # Running ngspice
 # ----------------------------------------------------------------------------
 
-FAILURE = re.compile(r"\berror\b|timestep too small|simulation interrupted|aborted",
-                     re.IGNORECASE)
-
-
 def read_text(path, what):
     try:
         return Path(path).read_text()
@@ -94,27 +91,6 @@ def write_deck(folder, name, title, body, includes):
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body)
     return deck
-
-
-# ngspice's notes on stderr can land in the middle of a printed line on
-# stdout, so the two streams go to separate files.
-def run_ngspice(deck):
-    log = deck.with_suffix(".log")
-    notes = deck.with_suffix(".err")
-    try:
-        with open(log, "w") as output, open(notes, "w") as errors:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                  stdout=output, stderr=errors)
-    except OSError as error:
-        raise MeasureError(f"{deck}: ngspice did not start ({error.strerror})") from None
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasureError(f"{log}: ngspice exited {done.returncode}")
-    for path, lines in ((log, text), (notes, notes.read_text(errors="replace"))):
-        for line in lines.splitlines():
-            if FAILURE.search(line):
-                raise MeasureError(f"{path}: {line.strip()}")
-    return text
 
 
 # ----------------------------------------------------------------------------
@@ -186,30 +162,8 @@ def mean_of_halves(halves):
             / len(array_ratios.HALVES) for name in capacitor_names()}
 
 
-# signoff's cell netlist pulls the extracted array in by .include, and the
-# capacitance deck reads the array's ports from the file that defines it.
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-
-
-def defines_array(path):
-    text = read_text(path, "netlist")
-    return re.search(rf"^\s*\.subckt\s+{array_ratios.CELL}\s", text,
-                     re.IGNORECASE | re.MULTILINE) is not None
-
-
-def array_netlist(netlist):
-    netlist = Path(netlist)
-    candidates = [netlist] + [netlist.parent / name.strip("'\"")
-                              for name in INCLUDE.findall(read_text(netlist, "netlist"))]
-    for path in candidates:
-        if path.is_file() and defines_array(path):
-            return path
-    raise MeasureError(f"{netlist}: no subcircuit {array_ratios.CELL}, "
-                       "neither in it nor in a file it includes")
-
-
 def characterise_capacitors(header, netlist, folder):
-    text = array_ratios.run_deck(header, array_netlist(netlist), folder)
+    text = array_ratios.run_deck(header, netlist, folder)
     return mean_of_halves(array_ratios.branch_capacitances(array_ratios.read_capacitances(text)))
 
 
@@ -270,9 +224,9 @@ def nodeset_text(operating_point):
 
 def run_ota(folder, name, header, netlist, template, nodeset=None):
     body = template.replace(OPERATING_POINT, f"{name}.op")
-    includes = [header, netlist] + ([nodeset] if nodeset else [])
+    includes = [header, netlist, STAGE] + ([nodeset] if nodeset else [])
     deck = write_deck(folder, name, "ota positions", body, includes)
-    printed = read_printout(run_ngspice(deck), ota_names(), deck.with_suffix(".log").name)
+    printed = read_printout(ngspice.run(deck), ota_names(), deck.with_suffix(".log").name)
     return ota_figures(printed)
 
 
@@ -314,12 +268,11 @@ def characterise_ota(header, netlist, folder, seeds):
 
 
 def worst_gain(table):
-    return min(min(entry["gain"]) for entry in table.values())
+    return min(bench.worst_gain(entry, position) for position, entry in table.items())
 
 
 def worst_coupling(table):
-    return max(math.hypot(real, imag) for entry in table.values()
-               for real, imag in zip(entry["coupling_re"], entry["coupling_im"]))
+    return max(bench.worst_coupling(entry, position) for position, entry in table.items())
 
 
 # ----------------------------------------------------------------------------
@@ -352,7 +305,7 @@ def comparator_figures(printed):
 
 def characterise_comparator(header, netlist, folder):
     deck = comparator_deck(read_text(COMPARATOR_DECK, "comparator deck"), header, netlist, folder)
-    printed = read_printout(run_ngspice(deck), COMPARATOR_NAMES, deck.with_suffix(".log").name)
+    printed = read_printout(ngspice.run(deck), COMPARATOR_NAMES, deck.with_suffix(".log").name)
     return comparator_figures(printed)
 
 
@@ -473,7 +426,7 @@ def passive_names():
 def characterise_passives(header, netlist, folder):
     body = read_text(DECKS / "passives.sp", "deck template")
     deck = write_deck(folder, "passives", "passives", body, [header, netlist])
-    printed = read_printout(run_ngspice(deck), passive_names(), deck.with_suffix(".log").name)
+    printed = read_printout(ngspice.run(deck), passive_names(), deck.with_suffix(".log").name)
 
     aa = aa_filter_values(printed)
     smooth = smooth_values(printed)

@@ -5,13 +5,13 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure import edges as edge_measure
+from measure import ngspice
 from measure.waveform import MeasureError, read, run_command
 from model import bench
 
@@ -68,14 +68,7 @@ def run_transistors(header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "tone.sp"
     deck.write_text(transistor_deck(header, netlist))
-    log = folder / "tone.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                              stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    stop = re.search(r"(?im)^.*(timestep too small|simulation interrupted|doAnalyses).*$", text)
-    if done.returncode != 0 or stop:
-        raise MeasureError(f"{log}: ngspice stopped: {stop.group(0).strip() if stop else done.returncode}")
+    ngspice.run(deck)
     return read(folder / "tone.dat")
 
 

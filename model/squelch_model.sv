@@ -253,7 +253,7 @@ module squelch_model #(
     end
 
     always @(clk or rst_n) begin : step
-        real now, dt, v1_sample, v3_sample, v5_sample, i2_sample, i4_sample;
+        real now, dt;
         logic clocked;
         now  = $realtime * 1e-9;
         dt   = now - t_last;
@@ -276,22 +276,14 @@ module squelch_model #(
         if (!rst_n) begin
             reset_state();
         end else if (clocked && clk_last) begin
-            // phase 1: V nodes take what was sampled in phase 2
-            i2_sample = i2;
-            i4_sample = i4;
-            v1_sample = v1;
-            v_nodes(1'b1, aa_out, i2_sample, i4_sample, v1_sample);
+            // phase 1: V nodes take what was sampled in phase 2, I nodes hold
+            v_nodes(1'b1, aa_out, i2, i4, v1);
             i_node(1'b0, CA_I2, CQ21 + CQ23, GAIN_I2, COUPLING_I2, 0.0, q_i2, i2);
             i_node(1'b0, CA_I4, CQ43 + CQ45, GAIN_I4, COUPLING_I4, 0.0, q_i4, i4);
         end else if (clocked) begin
-            // phase 2: I nodes take what was sampled in phase 1
-            v1_sample = v1;
-            v3_sample = v3;
-            v5_sample = v5;
-            i_node(1'b1, CA_I2, CQ21 + CQ23, GAIN_I2, COUPLING_I2,
-                   -CQ21 * v1_sample + CQ23 * v3_sample, q_i2, i2);
-            i_node(1'b1, CA_I4, CQ43 + CQ45, GAIN_I4, COUPLING_I4,
-                   -CQ43 * v3_sample + CQ45 * v5_sample, q_i4, i4);
+            // phase 2: I nodes take what was sampled in phase 1, V nodes hold
+            i_node(1'b1, CA_I2, CQ21 + CQ23, GAIN_I2, COUPLING_I2, -CQ21 * v1 + CQ23 * v3, q_i2, i2);
+            i_node(1'b1, CA_I4, CQ43 + CQ45, GAIN_I4, COUPLING_I4, -CQ43 * v3 + CQ45 * v5, q_i4, i4);
             v_nodes(1'b0, 0.0, 0.0, 0.0, 0.0);
         end
 

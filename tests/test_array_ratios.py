@@ -207,3 +207,14 @@ def test_branch_nets_match_every_schematic_device():
             assert nets[(name, half)] == (top, bottom), line
             seen.add((name, half))
     assert seen == set(nets)
+
+
+def test_ports_are_found_through_an_include(tmp_path):
+    array = tmp_path / "array.spice"
+    array.write_text(".subckt cap_array a b vss\nc1 a b 1p\n.ends\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{array}"\n.subckt ota a b\n.ends\n')
+    assert array_ratios.subckt_ports(cells) == ["a", "b", "vss"]
+    cells.write_text("* cells\n.subckt ota a b\n.ends\n")
+    with pytest.raises(MeasureError, match="no subcircuit cap_array"):
+        array_ratios.subckt_ports(cells)

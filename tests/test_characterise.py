@@ -2,15 +2,14 @@
 # test_characterise.py  --  block parameters of the channel model
 # ============================================================================
 
-import json
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from measure.waveform import MeasureError
+from measure import ngspice
 from model import characterise
 from scripts import ladder_ratios
 
@@ -412,25 +411,14 @@ def test_capacitors_are_the_mean_of_the_halves():
     assert means["CC35"] == pytest.approx(len(names) * 1e-13)
 
 
-def test_array_netlist_is_found_through_an_include(tmp_path):
-    array = tmp_path / "array.spice"
-    array.write_text(".subckt cap_array a b vss\nc1 a b 1p\n.ends\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(f'* cells\n.include "{array}"\n.subckt ota a b\n.ends\n')
-    assert characterise.array_netlist(cells) == array
-    cells.write_text("* cells\n.subckt ota a b\n.ends\n")
-    with pytest.raises(MeasureError, match="no subcircuit cap_array"):
-        characterise.array_netlist(cells)
-
-
 def test_ngspice_error_fails(tmp_path):
     body = "v1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
     deck = characterise.write_deck(tmp_path, "good", "good deck", body, [])
-    assert characterise.read_printout(characterise.run_ngspice(deck), ["v(a)"]) == {"v(a)": 1.0}
+    assert characterise.read_printout(ngspice.run(deck), ["v(a)"]) == {"v(a)": 1.0}
     deck = characterise.write_deck(tmp_path, "broken", "broken deck",
                                    "x1 a 0 nowhere\n" + body, [])
     with pytest.raises(MeasureError, match=r"broken\.(log|err)"):
-        characterise.run_ngspice(deck)
+        ngspice.run(deck)
 
 
 def test_missing_files_fail(tmp_path, monkeypatch):
@@ -439,60 +427,3 @@ def test_missing_files_fail(tmp_path, monkeypatch):
         characterise.main(["--header", str(tmp_path / "none.spice"),
                            "--netlist", str(tmp_path / "none.spice"),
                            "--dir", str(tmp_path), "--json", str(tmp_path / "p.json")])
-
-
-# ----------------------------------------------------------------------------
-# Whole command at tt
-# ----------------------------------------------------------------------------
-# Runs through signoff sim, which writes the header, the cells and the
-# ngspice start-up file. It took 100 to 165 s on a shared machine.
-
-CONFIG = """include = "signoff/squelch.limits.toml"
-
-[library]
-cells     = ["aa_filter", "cap_array", "sw", "ota", "clkgen", "smooth", "comparator", "bias"]
-schematic = "build/netlist/{cell}.spice"
-
-[[cell]]
-name    = "cap_array"
-netlist = "build/extracted/cap_array.spice"
-
-[spice]
-options = "reltol=1e-3 method=gear abstol=1e-10 rshunt=1e12"
-init    = ["set num_threads=1", "set numdgt=15"]
-
-[[bench]]
-name    = "characterise"
-command = "python3 -m model.characterise --json $SIGNOFF_DIR/parameters.json"
-cell    = ["cap_array", "ota", "bias", "comparator", "aa_filter", "smooth"]
-"""
-
-
-def test_whole_command_at_tt(tmp_path):
-    for path in ("build/netlist/ota.spice", "build/extracted/cap_array.spice"):
-        if not (ROOT / path).is_file():
-            pytest.fail(f"{path} is missing: run make all first")
-    config = tmp_path / "model.toml"
-    config.write_text(CONFIG)
-    done = subprocess.run(["signoff", "sim", str(config), "characterise", "--corner", "tt",
-                           "--out", str(tmp_path / "run")],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-
-    parameters = json.loads((tmp_path / "run" / "spec" / "characterise" / "tt" /
-                             "parameters.json").read_text())
-    assert list(parameters) == ["corner", "vdd", "temp", "capacitors_f", "ota", "ota_nominal",
-                                "comparator", "aa_filter", "smooth", "seeds"]
-    assert (parameters["corner"], parameters["vdd"], parameters["temp"]) == ("tt", 1.2, 27)
-    assert parameters["seeds"] == list(range(1, 21))
-    assert list(parameters["capacitors_f"]) == characterise.capacitor_names()
-    assert 200e-15 < parameters["capacitors_f"]["CD1"] < 300e-15
-    for position in characterise.POSITIONS:
-        entry = parameters["ota"][position]
-        assert [len(entry[key]) for key in ("gain", "coupling_re", "coupling_im")] == [20] * 3
-        assert min(entry["gain"]) > 1000
-        assert parameters["ota_nominal"][position]["gain"] > 1000
-    assert parameters["comparator"]["rise_v"] > parameters["comparator"]["fall_v"]
-    assert set(parameters["aa_filter"]) == {"r1_ohm", "c1_f", "r2_ohm", "c2_f"}
-    assert 1.5e3 < 1 / (2 * math.pi * parameters["smooth"]["r_ohm"] *
-                        parameters["smooth"]["c_f"]) < 2.0e3

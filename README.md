@@ -167,7 +167,7 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 | `layout/` | the capacitor array's Magic script |
 | `benches/` | ngspice decks and the listed bench clock (`clock.inc`); `benches/blocks/` holds the block benches, `benches/repro/` the stop reproductions, and `crossed.toml` and `dense.toml` the configurations of two record targets |
 | `scripts/` | ladder ratios (typed by hand into `xschem/cap_array.sch`, whose netlist `layout/cap_array.tcl` reads), the bench clock's writer, the stand-in and reproduction runners, the build check for the extracted array, the tone and layout plots |
-| `measure/` | edge-period, ripple-fit, iteration-count and array-ratio measurements used by the benches |
+| `measure/` | edge-period, ripple-fit, iteration-count and array-ratio measurements used by the benches, and the batch ngspice runner of the project's own decks |
 | `model/` | the real-number channel model and its Icarus testbenches, the block characterisation and its decks, and the model, model_match and decoder benches |
 | `rtl/` | the CTCSS decoder |
 | `benches/logic/` | the decoder's reset test and its unit testbench |
