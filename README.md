@@ -180,4 +180,4 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 
 The plan budgets 600 Newton iterations per clock period on the whole channel. The channel benches read 1,150 to 1,490 at every corner, on the kit's models where a run completes and on the stand-in, about twice the budget; the clock generator alone reads 1,365 to 1,604 on its own bench (failure notes, sections 13 and 16). Each transient bench's time limit is set from that rate: 60 minutes for tone, 45 for supply_ripple and 30 for startup. The longest run, tone at ss_cold, completes in about 28 minutes on a quiet machine.
 
-`.ci/run` on a clean clone of this release took 2,769 s on 8 cores: the 175 tests 197 s, `signoff run signoff/cap_array.toml` about 30 s, and `signoff run signoff/squelch.toml` the rest, of which the specification rows took 2,089 s and the three planted faults 454 s. The model bench takes 211 to 245 s at one corner, most of it the characterisation of the OTAs over 20 mismatch seeds and of the comparator; model_match at ss_cold takes about 19 minutes, its transistor run being the tone bench's deck for 15.5 ms; the decoder's flow takes 380 to 440 s on two threads. The previous release's build and `signoff run` under `taskset -c 0,1` took 3,843 s on 2 cores; runs that stop end early, and a channel whose every run completed would add about 80 minutes of simulation, which puts the 2-core time near CI's two-hour limit. The benches of `make record-dense` cost about twice the iterations and stay out of CI for that reason. This release was not timed on 2 cores, and on 8 cores it runs past CI's 30-minute aim by about a quarter of an hour, most of it the transistor runs of model_match and the tone bench and the model fault's model benches at three corners.
+`.ci/run` on a clean clone of this release took 2,225 s on 8 cores with nothing else running: the 174 tests 58 s, `signoff run signoff/cap_array.toml` about 30 s, and `signoff run signoff/squelch.toml` the rest, of which the specification rows took 1,825 s and the three planted faults 318 s (an earlier clean-clone run of the same benches, beside other work, took 2,769 s). The model bench takes 211 to 245 s at one corner, most of it the characterisation of the OTAs over 20 mismatch seeds and of the comparator; model_match at ss_cold takes about 19 minutes, its transistor run being the tone bench's deck for 15.5 ms; the decoder's flow takes 380 to 440 s on two threads. The previous release's build and `signoff run` under `taskset -c 0,1` took 3,843 s on 2 cores; runs that stop end early, and a channel whose every run completed would add about 80 minutes of simulation, which puts the 2-core time near CI's two-hour limit. The benches of `make record-dense` cost about twice the iterations and stay out of CI for that reason. This release was not timed on 2 cores, and on 8 cores it runs past CI's 30-minute aim by 7 to 16 minutes, most of it the transistor runs of model_match and the tone bench and the model fault's model benches at three corners.

@@ -171,6 +171,6 @@ The figures below are wall times on 8 cores of this machine, each run on one ngs
 | model_match at ss_cold (15.5 ms on transistors, then the model) | 1,137 s |
 | decoder bench (characterisation at tt, 50 tones and the interferer alone, reset test) | 168 s |
 | decoder flow, synthesis to routed layout and timing, 2 threads | 379 to 443 s |
-| `.ci/run` on a clean clone: build, 175 tests, both sign-off configurations | 2,769 s |
-| of which the specification rows of `signoff/squelch.toml` | 2,089 s |
-| of which its three planted faults | 454 s |
+| `.ci/run` on a clean clone: build, 174 tests, both sign-off configurations | 2,225 s |
+| of which the specification rows of `signoff/squelch.toml` | 1,825 s |
+| of which its three planted faults | 318 s |
