@@ -1,5 +1,5 @@
 # ============================================================================
-# array_ratios.py  --  ladder flatness from the capacitor array's capacitances
+# array_ratios.py  --  ladder flatness and p/n balance of the capacitor array
 # ============================================================================
 
 import argparse
@@ -52,9 +52,9 @@ def branch_table():
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
-def subckt_ports(netlist, cell=CELL):
-    """Ports of the cell, from the netlist or a file that it includes, as a
-    bench's cell netlist includes the extracted array."""
+def cell_definition(netlist, cell=CELL):
+    """Ports and element lines of the cell, from the netlist or a file that
+    it includes, as a bench's cell netlist includes the extracted array."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise MeasureError(f"{netlist}: no such file")
@@ -63,11 +63,16 @@ def subckt_ports(netlist, cell=CELL):
         if not path.is_file():
             continue
         joined = re.sub(r"\n\+", " ", path.read_text())
-        match = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)", joined,
-                          re.IGNORECASE | re.MULTILINE)
+        match = re.search(rf"^\s*\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\s*\.ends\b", joined,
+                          re.IGNORECASE | re.MULTILINE | re.DOTALL)
         if match:
-            return [p.lower() for p in match.group(1).split() if "=" not in p]
+            ports = [p.lower() for p in match.group(1).split() if "=" not in p]
+            return ports, match.group(2).splitlines()
     raise MeasureError(f"{netlist}: no subcircuit {cell}, neither in it nor in a file it includes")
+
+
+def subckt_ports(netlist, cell=CELL):
+    return cell_definition(netlist, cell)[0]
 
 
 def capacitance_deck(header, netlist, ports):
@@ -199,6 +204,107 @@ def stray_to_outputs(table):
 
 
 # ----------------------------------------------------------------------------
+# p/n balance of the wiring
+# ----------------------------------------------------------------------------
+# The extracted netlist gives the wiring as plain capacitors and the units as
+# cap_cmim instances, which are left out. A net's twin has its last letter p
+# and n exchanged, and vss is its own. A coupling that the extraction leaves
+# out counts as 0 F, so that a coupling on one half alone is caught.
+
+GROUND    = "vss"
+SENSITIVE = ("_sum", "_top")
+SCALE     = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+VALUE     = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?$",
+                       re.IGNORECASE)
+
+
+def spice_value(text):
+    match = VALUE.match(text)
+    if not match:
+        raise MeasureError(f"unread value {text!r}")
+    number, suffix = match.groups()
+    value = float(number) * SCALE.get((suffix or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise MeasureError(f"value {text!r} is not finite")
+    return value
+
+
+def wiring_capacitances(netlist, cell=CELL):
+    """Ports of the cell, and its wiring capacitance in F for each pair of
+    nets, keyed by the sorted pair."""
+    ports, lines = cell_definition(netlist, cell)
+    table = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].lower() != "c":
+            continue
+        if len(words) != 4:
+            raise MeasureError(f"{cell}: unread capacitor line {line.strip()!r}")
+        first, second = words[1].lower(), words[2].lower()
+        value = spice_value(words[3])
+        if value < 0.0:
+            raise MeasureError(f"{cell}: negative capacitance in {line.strip()!r}")
+        for net in (first, second):
+            if net not in ports:
+                raise MeasureError(f"{cell}: net {net} of {words[0]} is not a port")
+        if first != second:
+            key = tuple(sorted((first, second)))
+            table[key] = table.get(key, 0.0) + value
+    if not table:
+        raise MeasureError(f"{cell}: no wiring capacitors, so not an extracted netlist")
+    return ports, table
+
+
+def twin(net, ports):
+    if net == GROUND:
+        return net
+    if net[-1:] in OPPOSITE:
+        other = net[:-1] + OPPOSITE[net[-1]]
+        if other in ports:
+            return other
+    raise MeasureError(f"net {net} has no p/n twin among the ports")
+
+
+def pn_asymmetry(ports, table):
+    """Worst |C(a, b) - C(a', b')| in F over every pair, and over the pairs
+    that touch a summing-node or top-plate net. Each comes with its pair and
+    the twin pair, the larger side first, and both capacitances; of equal
+    differences the one on the largest capacitance is given."""
+    pairs = set(table)
+    for first, second in list(pairs):
+        pairs.add(tuple(sorted((twin(first, ports), twin(second, ports)))))
+
+    worst = {"all": None, "sum_top": None}
+    for pair in sorted(pairs):
+        mirrored = tuple(sorted(twin(net, ports) for net in pair))
+        here, there = table.get(pair, 0.0), table.get(mirrored, 0.0)
+        if here < there:
+            continue
+        entry = (here - there, pair, mirrored, here, there)
+        groups = ["all"]
+        if any(tag in net for net in pair for tag in SENSITIVE):
+            groups.append("sum_top")
+        for group in groups:
+            if worst[group] is None or entry[0::3] > worst[group][0::3]:
+                worst[group] = entry
+    for group, entry in worst.items():
+        if entry is None:
+            raise MeasureError(f"no net pair for the {group} p/n balance")
+    return worst
+
+
+def asymmetry_lines(worst):
+    lines = []
+    for group, name in (("all", "pn_asymmetry"), ("sum_top", "pn_asymmetry_sum_top")):
+        value, pair, mirrored, here, there = worst[group]
+        lines.append(f"{name}_ff = {value * 1e15:.6g}")
+        lines.append(f"{name}_pair: {' '.join(pair)} {here * 1e15:.4g} fF "
+                     f"against {' '.join(mirrored)} {there * 1e15:.4g} fF")
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -213,7 +319,8 @@ def run_deck(header, netlist, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.array_ratios",
-        description="Flatness of the ideal-integrator ladder built from the array's capacitances.",
+        description="Flatness of the ideal-integrator ladder built from the array's "
+                    "capacitances, and the p/n balance of the array's wiring.",
     )
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
@@ -224,12 +331,14 @@ def main(argv=None):
         if not path or not Path(path).is_file():
             raise MeasureError(f"no {option} file ({path!r})")
 
-    table = read_capacitances(run_deck(Path(args.header).resolve(),
-                                       Path(args.netlist).resolve(), args.dir))
+    netlist = Path(args.netlist).resolve()
+    worst = pn_asymmetry(*wiring_capacitances(netlist))
+    table = read_capacitances(run_deck(Path(args.header).resolve(), netlist, args.dir))
     found = figures(branch_capacitances(table))
     found["stray_to_outputs_ff"] = stray_to_outputs(table) * 1e15
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    print("\n".join(asymmetry_lines(worst)))
     return 0
 
 

@@ -152,6 +152,149 @@ def test_netlist_without_the_cell_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# p/n balance of the wiring
+# ----------------------------------------------------------------------------
+
+def wiring_netlist(path, couplings):
+    """Extracted-style cap_array: the ports, two units and the given wiring."""
+    ports = []
+    for _, _, top, bottom in array_ratios.branch_table():
+        for net in (top, bottom):
+            if net not in ports:
+                ports.append(net)
+    lines = [f".subckt cap_array {' '.join(ports[:20])}", f"+ {' '.join(ports[20:])} vss",
+             "X0 v1_sump v1_outp cap_cmim l=12.855u w=12.855u",
+             "X1 v1_sumn v1_outn cap_cmim l=12.855u w=12.855u"]
+    lines += [f"Cw{index} {first} {second} {value}"
+              for index, (first, second, value) in enumerate(couplings)]
+    lines.append(".ends")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+BALANCED = [("v1_sump", "vss", "120f"), ("v1_sumn", "vss", "120f"),
+            ("v1_outp", "v3_outn", "50f"), ("v1_outn", "v3_outp", "50f"),
+            ("v1_sump", "v1_sumn", "30f")]
+
+
+def test_balanced_wiring_reads_zero(tmp_path):
+    ports, table = array_ratios.wiring_capacitances(wiring_netlist(tmp_path / "a.spice", BALANCED))
+    worst = array_ratios.pn_asymmetry(ports, table)
+    assert worst["all"][0] == 0.0
+    assert worst["sum_top"][0] == 0.0
+    assert worst["sum_top"][1] == ("v1_sumn", "vss")
+    assert table[("v1_sump", "vss")] == pytest.approx(120e-15)
+
+
+@pytest.mark.parametrize("planted, pair, mirrored", [
+    (("v1_sump", "v5_sumn"), ("v1_sump", "v5_sumn"), ("v1_sumn", "v5_sump")),
+    (("v1_sumn", "v5_sump"), ("v1_sumn", "v5_sump"), ("v1_sump", "v5_sumn")),
+])
+def test_planted_coupling_on_one_half(tmp_path, planted, pair, mirrored):
+    netlist = wiring_netlist(tmp_path / "a.spice", BALANCED + [(*planted, "23.9f")])
+    worst = array_ratios.pn_asymmetry(*array_ratios.wiring_capacitances(netlist))
+    value, found, twin_pair, here, there = worst["sum_top"]
+    assert value == pytest.approx(23.9e-15)
+    assert (found, twin_pair) == (pair, mirrored)
+    assert (here, there) == (pytest.approx(23.9e-15), 0.0)
+    assert worst["all"][0] == pytest.approx(23.9e-15)
+
+
+@pytest.mark.parametrize("ground_p, ground_n, outputs_p, outputs_n, larger, smaller", [
+    ("104.5f", "140.2f", "218.1f", "183.8f", "i2_sumn", "i2_sump"),
+    ("140.2f", "104.5f", "183.8f", "218.1f", "i2_sump", "i2_sumn"),
+])
+def test_worst_of_every_pair_and_of_the_sensitive_ones(tmp_path, ground_p, ground_n, outputs_p,
+                                                       outputs_n, larger, smaller):
+    netlist = wiring_netlist(tmp_path / "a.spice", [
+        ("i2_sump", "vss", ground_p), ("i2_sumn", "vss", ground_n),
+        ("v1_outp", "v3_outn", outputs_p), ("v1_outn", "v3_outp", outputs_n),
+        ("v3_sumn", "v5_topp", "21.3f"), ("v3_sump", "v5_topn", "20.3f")])
+    worst = array_ratios.pn_asymmetry(*array_ratios.wiring_capacitances(netlist))
+    value, pair, mirrored, here, there = worst["sum_top"]
+    assert value == pytest.approx(35.7e-15)
+    assert (pair, mirrored) == ((larger, "vss"), (smaller, "vss"))
+    assert (here, there) == (pytest.approx(140.2e-15), pytest.approx(104.5e-15))
+    assert worst["all"] == worst["sum_top"]
+
+
+def test_output_pair_is_worst_when_larger(tmp_path):
+    netlist = wiring_netlist(tmp_path / "a.spice", [
+        ("v1_outp", "v3_outn", "60f"), ("v1_outn", "v3_outp", "20f"),
+        ("v3_sumn", "v5_topp", "21.3f"), ("v3_sump", "v5_topn", "20.3f")])
+    worst = array_ratios.pn_asymmetry(*array_ratios.wiring_capacitances(netlist))
+    assert worst["all"][0] == pytest.approx(40e-15)
+    assert worst["all"][1] == ("v1_outp", "v3_outn")
+    assert worst["sum_top"][0] == pytest.approx(1e-15)
+    assert worst["sum_top"][1] == ("v3_sumn", "v5_topp")
+
+
+def test_couplings_add_and_values_take_suffixes(tmp_path):
+    netlist = wiring_netlist(tmp_path / "a.spice", [
+        ("v1_sump", "vss", "1e-13"), ("vss", "v1_sump", "0.02p"), ("v1_sumn", "vss", "110f")])
+    ports, table = array_ratios.wiring_capacitances(netlist)
+    assert table[("v1_sump", "vss")] == pytest.approx(120e-15)
+    worst = array_ratios.pn_asymmetry(ports, table)
+    assert worst["sum_top"][0] == pytest.approx(10e-15)
+    lines = array_ratios.asymmetry_lines(worst)
+    assert "pn_asymmetry_sum_top_ff = 10" in lines
+    assert "pn_asymmetry_sum_top_pair: v1_sump vss 120 fF against v1_sumn vss 110 fF" in lines
+
+
+def test_wiring_is_read_through_an_include(tmp_path):
+    array = wiring_netlist(tmp_path / "array.spice", BALANCED + [("v3_sump", "v5_sumn", "2f")])
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{array}"\n')
+    worst = array_ratios.pn_asymmetry(*array_ratios.wiring_capacitances(cells))
+    assert worst["sum_top"][0] == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("coupling, message", [
+    (("v1_sump", "vss", "abc"), "unread value"),
+    (("v1_sump", "vss", "1e400"), "not finite"),
+    (("v1_sump", "vss", "-2f"), "negative"),
+    (("v1_sump", "inner_node", "2f"), "not a port"),
+])
+def test_garbled_wiring_fails(tmp_path, coupling, message):
+    netlist = wiring_netlist(tmp_path / "a.spice", BALANCED + [coupling])
+    with pytest.raises(MeasureError, match=message):
+        array_ratios.wiring_capacitances(netlist)
+
+
+def test_capacitor_line_with_extra_fields_fails(tmp_path):
+    netlist = wiring_netlist(tmp_path / "a.spice", BALANCED)
+    netlist.write_text(netlist.read_text().replace(".ends", "Cw9 v1_sump vss 2f m=2\n.ends"))
+    with pytest.raises(MeasureError, match="unread capacitor line"):
+        array_ratios.wiring_capacitances(netlist)
+
+
+def test_unextracted_array_fails(tmp_path):
+    netlist = wiring_netlist(tmp_path / "a.spice", [])
+    with pytest.raises(MeasureError, match="no wiring capacitors"):
+        array_ratios.wiring_capacitances(netlist)
+
+
+def test_missing_array_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        array_ratios.wiring_capacitances(tmp_path / "none.spice")
+
+
+def test_net_without_twin_fails(tmp_path):
+    netlist = tmp_path / "a.spice"
+    netlist.write_text(".subckt cap_array v1_sump v1_sumn clk vss\n"
+                       "C0 v1_sump clk 1f\nC1 v1_sumn clk 1f\n.ends\n")
+    ports, table = array_ratios.wiring_capacitances(netlist)
+    with pytest.raises(MeasureError, match="clk has no p/n twin"):
+        array_ratios.pn_asymmetry(ports, table)
+
+
+def test_wiring_without_a_sensitive_net_fails(tmp_path):
+    netlist = wiring_netlist(tmp_path / "a.spice", [("v1_outp", "vss", "2f")])
+    with pytest.raises(MeasureError, match="sum_top"):
+        array_ratios.pn_asymmetry(*array_ratios.wiring_capacitances(netlist))
+
+
+# ----------------------------------------------------------------------------
 # Whole run in ngspice
 # ----------------------------------------------------------------------------
 
@@ -165,10 +308,30 @@ def test_ngspice_reads_the_design_back(tmp_path, capsys):
     fake_array(tmp_path / "cap_array.spice", design_halves())
     array_ratios.main(["--header", str(header), "--netlist", str(tmp_path / "cap_array.spice"),
                        "--dir", str(tmp_path / "run")])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if " = " in line)
     assert float(printed["flatness_db"]) == pytest.approx(DESIGN_FLATNESS_DB, abs=0.005)
     assert float(printed["unit_ff"]) == pytest.approx(250.0, rel=1e-4)
     assert float(printed["stray_to_outputs_ff"]) < 1e-3
+    assert float(printed["pn_asymmetry_ff"]) == 0.0
+    assert float(printed["pn_asymmetry_sum_top_ff"]) == 0.0
+
+
+@needs_ngspice
+def test_ngspice_run_prints_a_planted_asymmetry(tmp_path, capsys):
+    header = tmp_path / "header.lib"
+    header.write_text("* no models needed\n")
+    netlist = tmp_path / "cap_array.spice"
+    fake_array(netlist, design_halves())
+    netlist.write_text(netlist.read_text().replace(
+        ".ends", "cw1 v1_sump v5_sumn 23.9f\ncw2 i2_sumn vss 140.2f\ncw3 i2_sump vss 104.5f\n.ends"))
+    array_ratios.main(["--header", str(header), "--netlist", str(netlist),
+                       "--dir", str(tmp_path / "run")])
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(printed["pn_asymmetry_ff"]) == pytest.approx(35.7, rel=1e-6)
+    assert float(printed["pn_asymmetry_sum_top_ff"]) == pytest.approx(35.7, rel=1e-6)
+    assert "pn_asymmetry_pair: i2_sumn vss 140.2 fF against i2_sump vss 104.5 fF" in lines
 
 
 @needs_ngspice

@@ -92,22 +92,28 @@ The tone run of the stand-in at tt, with the schematic array, is plotted below b
 
 ## 3 Capacitor array
 
-The ladder's capacitors are drawn as one array of cap_cmim units (`layout/cap_array.tcl`, a Magic script; `make layout`). It holds 194 devices, 97 for each half of the differential ladder: 250 fF units of 12.855 um and one fractional unit for each capacitor that needs one. Capacitors are grouped by their top-plate net, and each pair of rows, taken from the centre outwards, serves two such nets. Within a row pair the whole units go in pairs of cells that mirror each other through the array's centre (through its vertical axis for the switched capacitors of the two inner pairs), so that each half's centroid lies near the centre and a linear gradient moves both halves of a capacitor alike. A capacitor's odd unit and its fractional unit take the most central free cells, beside their group, and a ring of dummy units surrounds the array. Top plates, the summing-node side, are wired on TopMetal1 only, over grounded Metal5 strips, and leave the array along spines that are covered by Metal5 vss. Bottom plates drop to Metal4 buses under each row. A Metal2 vss shield lies under the whole array and a substrate ring ties it to vss, so that phase lines routed beneath cannot reach a summing node.
+The ladder's capacitors are drawn as one array of cap_cmim units (`layout/cap_array.tcl`, a Magic script; `make layout`). It holds 194 devices, 97 for each half of the differential ladder: 250 fF units of 12.855 um and one fractional unit for each capacitor that needs one, on a grid of 14 by 16 cells of 15.625 by 21.2 um inside a ring of dummy units. The drawing turned by 180 degrees about the array's centre is the same drawing with every p net and its n net exchanged. A unit of a capacitor's p half and the unit of its n half therefore sit in mirror cells, each p net's tracks, spine and bottom-plate buses are the images of its n net's, and both halves see the same wiring capacitance to every other net and to vss. The two halves of each capacitor have their common centroid at the array's centre, so that a linear gradient leaves the differential ratios unchanged.
 
-The array is 305.9 by 384.0 um. `signoff/cap_array.toml` holds its DRC, LVS and extraction and the array_flatness row. The channel benches of `signoff/squelch.toml` simulate the netlist that signoff extracts from this layout (`make extract`), with the coupling capacitances of its wiring, and `make` stops if that entry is lost (`scripts/array_in_place.py`). The ladder no longer carries estimated wire loads. The wiring between the array and the switches and OTAs is not drawn yet and is not represented.
+Top plates, the summing-node side, are wired on TopMetal1 only, over grounded Metal5 strips. Each row carries a p net on its lower track, leaving the array to the left, and an n net on its upper track, leaving to the right. The summing-node pairs v3_sum, v1_sum, i4_sum and v5_sum, from the middle outwards, each hold both halves in a pair of rows mirrored about the centre and leave along spines covered by Metal5 vss. In these rows the halves change every second column, so that each unit has exactly one neighbour of its own net, which gives the integrating capacitors about as much wiring per farad as the switched capacitors with small fractional units. v3_sum and v1_sum share one more pair of rows, in which each is packed from its own exit end, because the coupling capacitors of one share bottom plates with the other. i2_sum and the five top-plate pairs of the switched capacitors take one row each in the three middle pairs of rows, their units alternating with those of the row's other net. Bottom plates drop to Metal4 buses under each row, which reach Metal3 spines at the left for p nets and at the right for n nets. A Metal2 vss shield lies under the whole array and a substrate ring ties it to vss, so that phase lines routed beneath cannot reach a summing node.
 
-The figures below are from `signoff sim signoff/cap_array.toml array_ratios` at each corner (`measure/array_ratios.py`, which drives each top-plate net in an AC run and reads the capacitance to every other port).
+The array is 288.7 by 385.0 um. `signoff/cap_array.toml` holds its DRC, LVS and extraction, the array_flatness row and a planted fault that wires one unit to the other half's bus; `signoff run signoff/cap_array.toml` ends SIGNOFF PASS with array_flatness at 0.503 to 0.504 dB over the three corners. The channel benches of `signoff/squelch.toml` simulate the netlist that signoff extracts from this layout (`make extract`), with the coupling capacitances of its wiring, and `make` stops if that entry is lost (`scripts/array_in_place.py`). The ladder no longer carries estimated wire loads. The wiring between the array and the switches and OTAs is not drawn yet and is not represented.
+
+The figures below are from `signoff sim signoff/cap_array.toml array_ratios --corner CORNER` at each corner (`measure/array_ratios.py`). The bench drives each top-plate net in an AC run and reads the capacitance to every other port, and it reads the p/n balance from the wiring capacitors of the extracted netlist. The asymmetry of a net pair (a, b) is |C(a, b) - C(a', b')|, where a' is the twin of a with p and n exchanged and vss is its own twin.
 
 | Figure | tt | ss_cold | ff_hot | Limit or budget |
 |---|---|---|---|---|
-| Flatness of the ideal-integrator ladder, 67 to 254.1 Hz (dB) | 0.511 | 0.511 | 0.512 | 1.0 (array_flatness) |
-| 150 Hz over 300 Hz of the same ladder (dB) | 33.30 | 33.29 | 33.31 | |
-| Worst ratio error against the design (%) | 0.088 | 0.067 | 0.115 | 0.1 (plan; missed at ff_hot) |
-| Worst difference between the halves of one capacitor (%) | 0.039 | 0.036 | 0.043 | |
-| Unit capacitance with its wiring (fF) | 251.3 | 276.0 | 226.5 | |
-| Largest coupling from a summing node to another integrator's output (fF) | 1.69 | 1.69 | 1.69 | |
+| Flatness of the ideal-integrator ladder, 67 to 254.1 Hz (dB) | 0.503 | 0.504 | 0.503 | 1.0 (array_flatness) |
+| 150 Hz over 300 Hz of the same ladder (dB) | 33.41 | 33.39 | 33.43 | |
+| Worst ratio error against the design (%) | 0.075 | 0.061 | 0.099 | 0.1 (plan) |
+| Worst difference between the halves of one capacitor (%) | 0 | 0 | 0 | |
+| Unit capacitance with its wiring (fF) | 251.3 | 276.1 | 226.6 | |
+| Largest coupling from a summing node to another integrator's output (fF) | 2.68 | 2.68 | 2.68 | |
+| Largest p/n wiring asymmetry over every net pair, pn_asymmetry_ff (fF) | 0 | 0 | 0 | |
+| Largest p/n wiring asymmetry over pairs with a summing-node or top-plate net, pn_asymmetry_sum_top_ff (fF) | 0 | 0 | 0 | 0.5 |
 
-The one-unit capacitors sit up to 74.6 um from the array's centre, because each pair of rows can reach only two top-plate nets on TopMetal1. The ratio budget at ff_hot and that placement stand in `signoff/pending` (failure notes, section 19).
+The extraction gives every net pair and its twin pair the same capacitance to the printed digits. The same bench on the array as drawn before, with nested spines that gave p and n nets different neighbours, read 35.6 fF for both asymmetry figures at tt, from i2_sumn to vss (140.1 fF against 104.5 fF on i2_sump).
+
+The halves of the integrating capacitors have their own centroids within 51 um of the array's centre, and every capacitor's half within 74.6 um, the one-unit capacitors being farthest (`make layout` prints every centroid). Each pair of rows reaches only two top-plate nets on TopMetal1, so that the one-unit capacitors cannot all sit at the centre; that placement stands in `signoff/pending` (failure notes, section 19). The ratio error at ff_hot, also listed there, is now within the plan's 0.1 %.
 
 ![Capacitor array](doc/cap_array.png)
 
