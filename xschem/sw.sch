@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================
-sw.sch  --  CMOS transmission gate
+sw.sch  --  CMOS transmission gate for nodes near vcmo
 ============================================================} -200 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -160 -300 0 0 {name=p1 lab=a}
 C {iopin.sym} -160 -270 0 0 {name=p2 lab=b}
@@ -26,4 +26,5 @@ C {lab_pin.sym} 640 310 0 1 {name=l5 lab=a}
 C {lab_pin.sym} 600 340 0 0 {name=l6 lab=enb}
 C {lab_pin.sym} 640 370 0 1 {name=l7 lab=b}
 C {lab_pin.sym} 640 340 0 1 {name=l8 lab=vdd}
-T {equal to M1, so their overlap charges cancel} 560 390 0 0 0.18 0.18 {}
+T {equal to M1, so that the overlap charges cancel;
+the channel charges do not (qinj_fc, sw_block)} 560 390 0 0 0.18 0.18 {}
