@@ -223,8 +223,8 @@ standin: all nogate-models
 
 # The datasheet's tone plot, from the stand-in's own tone record at tt.
 plot-tone:
-	@test -f build/standin/tone_tt/tone.dat || { echo "no stand-in tone record: run make standin"; exit 1; }
-	$(PYTHON) scripts/plot_tone.py build/standin/tone_tt/tone.dat --out doc/tone_tt.png \
+	@test -f build/standin/tone_tt/transistors/tone.dat || { echo "no stand-in tone record: run make standin"; exit 1; }
+	$(PYTHON) scripts/plot_tone.py build/standin/tone_tt/transistors/tone.dat --out doc/tone_tt.png \
 	  --title "tone bench at tt, stand-in with the PSP gate current off (make standin)"
 
 # Datasheet plots from the runs that make them. plot-psrr also reads the
@@ -240,11 +240,11 @@ plot-response: all
 	  --title "channel model with the extracted array, parameters at each corner (signoff sim of bench model, make plot-response)"
 
 plot-match: all
-	rm -rf build/plot/model_match.ss_cold
+	rm -rf build/plot/tone.ss_cold
 	@mkdir -p build/plot
-	bench=model_match; corner=ss_cold; $(PLOT_SIM)
-	$(PYTHON) scripts/plot_match.py build/plot/model_match.ss_cold/spec/model_match/ss_cold --out doc/tone_match.png \
-	  --title "$$(printf 'model_match at ss_cold, extracted array against the model\n(signoff sim of bench model_match, make plot-match)')"
+	bench=tone; corner=ss_cold; $(PLOT_SIM)
+	$(PYTHON) scripts/plot_match.py build/plot/tone.ss_cold/spec/tone/ss_cold --out doc/tone_match.png \
+	  --title "$$(printf 'tone at ss_cold, first 15 ms, extracted array against the model\n(signoff sim of bench tone, make plot-match)')"
 
 plot-psrr: plot-response
 	@test -f build/record/dense/supply_ripple.tt/spec/values.csv || { echo "no supply_ripple records: run make record-dense"; exit 1; }

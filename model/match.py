@@ -41,12 +41,14 @@ def edge_error(transistor, model):
 
 
 # ----------------------------------------------------------------------------
-# Transistor run: the tone bench's deck, shortened to 15 ms
+# Transistor run: the tone bench's deck, whole
 # ----------------------------------------------------------------------------
 
-def transistor_deck(header, netlist, run_s=RUN_S):
-    text = TONE_DECK.read_text()
-    lines = text.splitlines()
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def transistor_deck(header, netlist):
+    lines = TONE_DECK.read_text().splitlines()
     body = []
     for line in lines[1:]:
         found = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
@@ -54,13 +56,25 @@ def transistor_deck(header, netlist, run_s=RUN_S):
             line = f".include {(TONE_DECK.parent / found.group(1)).resolve()}"
         body.append(line)
     deck = "\n".join(body)
-    shortened = re.sub(r"(?m)^\.param tstop = \{trelease \+ 25m\}$",
-                       f".param tstop = {{trelease + {run_s * 1e3:g}m}}", deck)
-    if shortened == deck:
-        raise MeasureError(f"{TONE_DECK}: no line '.param tstop = {{trelease + 25m}}' to shorten")
-    end = shortened.rfind(".end")
-    return (f"model_match: the tone bench's deck, {run_s * 1e3:g} ms from release\n"
-            f".include {header}\n.include {netlist}\n{shortened[:end]}.end\n")
+    end = deck.rfind(".end")
+    if end < 0:
+        raise MeasureError(f"{TONE_DECK}: no .end line")
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{deck[:end]}.end\n"
+
+
+# A name that the deck prints more than once (cm_at_release, measured for
+# each stage in turn) is a working value, not a figure, and is left out.
+def printed_figures(text):
+    """The deck's own figures, 'name = number' lines of its printout."""
+    values = {}
+    for line in text.splitlines():
+        found = FIGURE.match(line)
+        if found:
+            values.setdefault(found.group(1), []).append(float(found.group(2)))
+    figures = {name: printed[0] for name, printed in values.items() if len(printed) == 1}
+    if not figures:
+        raise MeasureError("the deck printed no figures")
+    return figures
 
 
 def run_transistors(header, netlist, folder):
@@ -68,8 +82,8 @@ def run_transistors(header, netlist, folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "tone.sp"
     deck.write_text(transistor_deck(header, netlist))
-    ngspice.run(deck)
-    return read(folder / "tone.dat")
+    figures = printed_figures(ngspice.run(deck))
+    return read(folder / "tone.dat"), figures
 
 
 # ----------------------------------------------------------------------------
@@ -78,7 +92,8 @@ def run_transistors(header, netlist, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.match",
-                                     description="Comparator edges, transistors against the model.")
+                                     description="The tone run on transistors, its comparator edges "
+                                                 "over the first 15 ms against the model.")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -104,8 +119,10 @@ def main(argv=None):
     if args.record:
         record = read(args.record)
     else:
-        record = run_transistors(Path(args.header).resolve(), Path(args.netlist).resolve(),
-                                 folder / "transistors")
+        record, figures = run_transistors(Path(args.header).resolve(), Path(args.netlist).resolve(),
+                                          folder / "transistors")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
     transistor_edges = edge_measure.edges_in_record(record, "v(tone)", "v(vdd)",
                                                     bench.RELEASE_S, stop)
 

@@ -17,8 +17,8 @@ from measure.waveform import read  # noqa: E402
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot a model_match run.")
-    parser.add_argument("folder", help="run folder of the model_match bench")
+    parser = argparse.ArgumentParser(description="Plot a tone run against the model.")
+    parser.add_argument("folder", help="run folder of the tone bench")
     parser.add_argument("--out", required=True)
     parser.add_argument("--title", required=True, help="names the run that made the records")
     args = parser.parse_args(argv)

@@ -73,6 +73,8 @@ def run(bench, corner, options, init, cells, work):
         + "".join(f"osdi {kit}/{name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
         + "".join(f"{line}\n" for line in init)
     )
+    if "command" in bench:
+        return run_command(bench, corner, options, cells, folder)
     deck = inline(ROOT / bench["deck"]).splitlines()
     title, body = deck[0], "\n".join(deck[1:])
     (folder / "run.sp").write_text(f"{title}\n{header(corner, options)}{cells}\n{body}\n")
@@ -91,6 +93,30 @@ def run(bench, corner, options, init, cells, work):
         lines += [line for line in post.stdout.splitlines() if FIGURE.match(line)]
         if post.returncode:
             status += f", post failed: {post.stderr.strip().splitlines()[-1:]}"
+    figures = ", ".join(f"{FIGURE.match(line).group(1)}={float(FIGURE.match(line).group(2)):.5g}" for line in lines)
+    return f"{bench['name']} {corner['name']} (stand-in, gate current off): {status}; {figures or 'no figures'}"
+
+
+# A command bench (tone) gets the scratch models through the same variables
+# that signoff sets for it, and writes its decks below its own folder.
+def run_command(bench, corner, options, cells, folder):
+    (folder / "header.spice").write_text(header(corner, options))
+    (folder / "cells.spice").write_text(cells)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner["name"],
+                       SIGNOFF_PROCESS=corner["process"], SIGNOFF_VDD=str(corner["vdd"]),
+                       SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(bench["command"], shell=True, cwd=ROOT, capture_output=True, text=True,
+                          env=environment)
+    (folder / "command.log").write_text(done.stdout + done.stderr)
+    lines = [line for line in done.stdout.splitlines() if FIGURE.match(line)]
+    stop = re.search(r"Timestep too small[^,\n]*", done.stdout + done.stderr, re.IGNORECASE)
+    if stop:
+        status = "stopped: " + stop.group(0)
+    elif done.returncode:
+        status = f"failed: {done.stderr.strip().splitlines()[-1:]}"
+    else:
+        status = "exit 0"
     figures = ", ".join(f"{FIGURE.match(line).group(1)}={float(FIGURE.match(line).group(2)):.5g}" for line in lines)
     return f"{bench['name']} {corner['name']} (stand-in, gate current off): {status}; {figures or 'no figures'}"
 

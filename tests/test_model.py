@@ -226,3 +226,30 @@ def test_missing_or_extra_edge_fails():
         match.edge_error([1e-3, 5e-3, 10e-3], [1e-3, 5e-3])
     with pytest.raises(MeasureError):
         match.edge_error([1e-3], [1e-3])
+
+
+def test_deck_figures_are_forwarded_once():
+    text = ("power_uw = 5.110000e+01\n"
+            "cm_at_release = -7.2e-03\n"
+            "cm_release_mv_v1 = -7.200000e+00\n"
+            "cm_at_release = -4.1e-03\n"
+            "cm_release_mv_i2 = -4.100000e+00\n"
+            "power_avg = 5.11e-05 from= 5.0e-04 to= 2.55e-02\n")
+    figures = match.printed_figures(text)
+    assert figures == {"power_uw": pytest.approx(51.1), "cm_release_mv_v1": pytest.approx(-7.2),
+                       "cm_release_mv_i2": pytest.approx(-4.1)}
+
+
+def test_deck_without_figures_fails():
+    with pytest.raises(MeasureError):
+        match.printed_figures("Note: no figures here\n")
+    with pytest.raises(MeasureError):
+        match.printed_figures("")
+
+
+def test_tone_deck_is_run_whole(tmp_path):
+    deck = match.transistor_deck(tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert deck.splitlines()[0] == match.TONE_DECK.read_text().splitlines()[0]
+    assert ".param tstop = {trelease + 25m}" in deck
+    assert f".include {tmp_path / 'header.spice'}" in deck.splitlines()[1]
+    assert deck.rstrip().endswith(".end")
