@@ -8,7 +8,8 @@ ota_loop testbench
 * feedback closes inside the cell, where no pin breaks it, so its loop gain is
 * Bode's return ratio of the two top current sources that it controls (xmp1,
 * xmp2): a common-mode current i goes into their drains and
-* T = g*m/(1 - g*m), where m = v(ctrl)/i and g is their summed gm.
+* T = y*m/(1 - y*m), where m = v(ctrl)/i and y is their summed gate-to-drain
+* transadmittance, gm - j*w*cdg.
 
 Vdd     vdd     0       dc {vdd} ac 0
 
@@ -37,13 +38,20 @@ set stages = ( v1i v1h i2i i2h v3i v3h i4i i4h v5i v5h )
 * Operating point
 * ----------------------------------------------------------------------------
 
+* The sensing node is held at the output average, so the operating point
+* gives each output common mode at rest against its own vcmo.
 op
 set op_run = $curplot
 let current_ua = 0
+let cm_error_mv = 0
 foreach s $stages
   let supply = i(v.xs{$s}.vsupply)*1e6
   if supply > current_ua
     let current_ua = supply
+  end
+  let error = ((v(xs{$s}.ap) + v(xs{$s}.an))/2 - v(xs{$s}.vcmo))*1e3
+  if abs(error) > abs(cm_error_mv)
+    let cm_error_mv = error
   end
   let g_{$s} = @n.xs{$s}.xota.xmp1.nsg13_lv_pmos[gm] + @n.xs{$s}.xota.xmp2.nsg13_lv_pmos[gm]
 end
@@ -75,6 +83,7 @@ foreach s $stages
   let returned = -(i(v.xs{$s}.vzp) - i(v.xs{$s}.vzn))
   let ti = -returned/(returned + 1)
   let dm_{$s} = ({$voltage_run}.tv_{$s}*ti - 1)/({$voltage_run}.tv_{$s} + ti + 2)
+  let loop_{$s} = dm_{$s}
 end
 
 * ----------------------------------------------------------------------------
@@ -87,32 +96,37 @@ foreach s $stages
   alter @i.xs{$s}.icp[acmag] = 0.5
   alter @i.xs{$s}.icn[acmag] = 0.5
 end
-ac dec 20 1 1g
+ac dec 20 1m 1g
 set cm_run = $curplot
 
-* g comes from this run's own operating point. With a loop gain near 2,000
-* at 1 Hz, 1 - g*m is 5e-4, and the 0.1 % between two separately solved
-* operating points flipped its sign at slow, cold and 1.32 V.
+* y comes from this run's own operating point. The loop gain reaches 1e5 at
+* low frequencies, where 1 - y*m is 1e-5: the 0.1 % between two separately
+* solved operating points flipped its sign, and leaving out cdg (20 fF
+* against a gm of 14 uS in each source) put a false pole near 3 kHz. The
+* sweep starts at 1 mHz, where the fixtures of ota_stage.inc still hold the
+* operating point, so the sign at its first point is the loop's own at rest.
 foreach s $stages
   let m = v(xs{$s}.xota.ctrl)
   let g = @n.xs{$s}.xota.xmp1.nsg13_lv_pmos[gm] + @n.xs{$s}.xota.xmp2.nsg13_lv_pmos[gm]
-  let cm_{$s} = g*m/(1 - g*m)
+  let cdg = @n.xs{$s}.xota.xmp1.nsg13_lv_pmos[cdg] + @n.xs{$s}.xota.xmp2.nsg13_lv_pmos[cdg]
+  let y = g - j(2*pi*real(frequency)*cdg)
+  let cm_{$s} = y*m/(1 - y*m)
+  let loop_{$s} = cm_{$s}
 end
 
 * ----------------------------------------------------------------------------
 * Phase margin and unity-gain frequency of every loop
 * ----------------------------------------------------------------------------
 
-* A loop that is positive feedback at 1 Hz or never crosses unity gain gets
-* a margin of 0, so that a broken loop fails its row instead of voiding the
-* run. Every unity crossing counts, and the worst margin is kept.
-setplot $current_run
-foreach s $stages
-  let cm_{$s} = {$cm_run}.cm_{$s}
-end
-foreach kind dm cm
+* A loop that is positive feedback at its first point or never crosses
+* unity gain gets a margin of 0, so that a broken loop fails its row instead
+* of voiding the run. Every unity crossing counts, and the worst margin is
+* kept. The margin is reduced to -180 to 180 deg, so that a whole turn
+* picked up by the continuous phase below the crossing cannot hide it.
+foreach run $current_run $cm_run
+  setplot $run
   foreach s $stages
-    let loop = {$kind}_{$s}
+    let loop = loop_{$s}
     let magnitude = abs(loop) + 1e-30
     let phase = cph(loop)*180/pi
     let hertz = real(frequency)
@@ -128,6 +142,7 @@ foreach kind dm cm
         if above = below
           let x = ln(magnitude[k])/(ln(magnitude[k]) - ln(magnitude[k+1]))
           let here = 180 + phase[k] + x*(phase[k+1] - phase[k])
+          let here = here - 360*floor((here + 180)/360)
           if here < margin
             let margin = here
           end
@@ -142,8 +157,8 @@ foreach kind dm cm
     if crossings = 0
       let margin = 0
     end
-    let {$kind}_margin_{$s} = margin
-    let {$kind}_unity_{$s} = unity
+    let margin_{$s} = margin
+    let unity_{$s} = unity
   end
 end
 
@@ -188,8 +203,8 @@ let cm_phase_margin_deg = 1000
 let gbw_khz = 1e12
 let a0_db = 1000
 foreach s $stages
-  let dm_margin_{$s}_deg = {$current_run}.dm_margin_{$s}
-  let cm_margin_{$s}_deg = {$current_run}.cm_margin_{$s}
+  let dm_margin_{$s}_deg = {$current_run}.margin_{$s}
+  let cm_margin_{$s}_deg = {$cm_run}.margin_{$s}
   let value = dm_margin_{$s}_deg
   if value < dm_phase_margin_deg
     let dm_phase_margin_deg = value
@@ -198,7 +213,7 @@ foreach s $stages
   if value < cm_phase_margin_deg
     let cm_phase_margin_deg = value
   end
-  let value = {$current_run}.dm_unity_{$s}/1e3
+  let value = {$current_run}.unity_{$s}/1e3
   if value < gbw_khz
     let gbw_khz = value
   end
@@ -210,7 +225,9 @@ foreach s $stages
 end
 let supply_coupling_db = db(coupling)
 let current_ua = {$op_run}.current_ua
+let cm_error_mv = {$op_run}.cm_error_mv
 print dm_phase_margin_deg cm_phase_margin_deg a0_db gbw_khz supply_coupling_db current_ua
+print cm_error_mv
 .endc
 
 .end

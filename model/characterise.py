@@ -69,6 +69,8 @@ def read_printout(text, names, source="printout"):
 
 
 def real_value(printed, name):
+    if name not in printed:
+        raise MeasureError(f"not printed: {name}")
     value = printed[name]
     if isinstance(value, complex):
         raise MeasureError(f"{name}: complex value {value} where a real one is expected")
@@ -172,14 +174,16 @@ def characterise_capacitors(header, netlist, folder):
 # ----------------------------------------------------------------------------
 # The deck prints out = v(ap) - v(an) and in = v(inp) - v(inn) of every
 # position: with the differential drive at 1 Hz (dc_) and at the ripple
-# frequency (drive_), then with 1 V on vdd (supply_).
+# frequency (drive_), then with 1 V on vdd (supply_). Before them it prints
+# the output common mode at rest less vcmo (cm_error_), in volts.
 
 RUNS = ("dc", "drive", "supply")
 
 
 def ota_names():
     return [f"{run}_{side}_{position.lower()}"
-            for position in POSITIONS for run in RUNS for side in ("out", "in")]
+            for position in POSITIONS for run in RUNS for side in ("out", "in")] + \
+           [f"cm_error_{position.lower()}" for position in POSITIONS]
 
 
 def coupling(drive_out, drive_in, supply_out, supply_in):
@@ -204,7 +208,9 @@ def ota_figures(printed):
             raise MeasureError(f"{position}: no differential gain")
         c = coupling(value["drive_out"], value["drive_in"],
                      value["supply_out"], value["supply_in"])
-        found[position] = {"gain": gain, "coupling_re": c.real, "coupling_im": c.imag}
+        cm_error = real_value(printed, f"cm_error_{position.lower()}")
+        found[position] = {"gain": gain, "coupling_re": c.real, "coupling_im": c.imag,
+                           "cm_error": cm_error}
     return found
 
 
@@ -262,7 +268,7 @@ def characterise_ota(header, netlist, folder, seeds):
     spread_check(seeded)
 
     table = {position: {key: [run[position][key] for run in seeded]
-                        for key in ("gain", "coupling_re", "coupling_im")}
+                        for key in ("gain", "coupling_re", "coupling_im", "cm_error")}
              for position in POSITIONS}
     return table, nominal
 
@@ -273,6 +279,22 @@ def worst_gain(table):
 
 def worst_coupling(table):
     return max(bench.worst_coupling(entry, position) for position, entry in table.items())
+
+
+def cm_error_spread(table):
+    """Mean, sample sigma and the largest in magnitude, with its sign, of the
+    output common-mode errors of every seed and position."""
+    errors = []
+    for position in POSITIONS:
+        values = table.get(position, {}).get("cm_error")
+        if not values:
+            raise MeasureError(f"ota {position}: no output common-mode errors")
+        errors += [bench._number(value, f"ota {position} cm_error") for value in values]
+    if len(errors) < 2:
+        raise MeasureError("a spread needs at least two common-mode errors")
+    mean = sum(errors) / len(errors)
+    sigma = math.sqrt(sum((error - mean) ** 2 for error in errors) / (len(errors) - 1))
+    return mean, sigma, max(errors, key=abs)
 
 
 # ----------------------------------------------------------------------------
@@ -490,18 +512,24 @@ def main(argv=None):
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(json.dumps(parameters, indent=2) + "\n")
 
+    cm_mean, cm_sigma, cm_worst = cm_error_spread(table)
+    cm_nominal = max((entry["cm_error"] for entry in nominal.values()), key=abs)
     figures = {
-        "a0_worst_db":        decibels(worst_gain(table)),
-        "a0_nominal_db":      decibels(min(entry["gain"] for entry in nominal.values())),
-        "coupling_worst_db":  decibels(worst_coupling(table)),
-        "vth_rise_mv":        comparator["rise_v"] * 1e3,
-        "vth_fall_mv":        comparator["fall_v"] * 1e3,
-        "delay_us":           max(comparator["delay_rise_s"], comparator["delay_fall_s"]) * 1e6,
-        "aa_pole1_hz":        aa_poles_hz(aa)[0],
-        "aa_pole2_hz":        aa_poles_hz(aa)[1],
-        "aa_check_error_pct": aa_error * 100,
-        "smooth_pole_hz":     1 / (2 * math.pi * smooth["r_ohm"] * smooth["c_f"]),
-        "smooth_check_error_pct": smooth_error * 100,
+        "a0_worst_db":              decibels(worst_gain(table)),
+        "a0_nominal_db":            decibels(min(entry["gain"] for entry in nominal.values())),
+        "coupling_worst_db":        decibels(worst_coupling(table)),
+        "ota_cm_error_nominal_mv":  cm_nominal * 1e3,
+        "ota_cm_error_mean_mv":     cm_mean * 1e3,
+        "ota_cm_error_sigma_mv":    cm_sigma * 1e3,
+        "ota_cm_error_worst_mv":    cm_worst * 1e3,
+        "vth_rise_mv":              comparator["rise_v"] * 1e3,
+        "vth_fall_mv":              comparator["fall_v"] * 1e3,
+        "delay_us":                 max(comparator["delay_rise_s"], comparator["delay_fall_s"]) * 1e6,
+        "aa_pole1_hz":              aa_poles_hz(aa)[0],
+        "aa_pole2_hz":              aa_poles_hz(aa)[1],
+        "aa_check_error_pct":       aa_error * 100,
+        "smooth_pole_hz":           1 / (2 * math.pi * smooth["r_ohm"] * smooth["c_f"]),
+        "smooth_check_error_pct":   smooth_error * 100,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -204,11 +204,12 @@ def test_swapped_current_sign_fails():
 # OTA gain and supply coupling
 # ----------------------------------------------------------------------------
 
-def ota_printout(gain, couplings, dc_gain=None):
+def ota_printout(gain, couplings, dc_gain=None, cm_errors=(0.0,) * 5):
     """Phasors of an OTA with out = gain*(in + c*vdd) at every position."""
     printed = {}
-    for position, c in zip(characterise.POSITIONS, couplings):
+    for position, c, cm_error in zip(characterise.POSITIONS, couplings, cm_errors):
         key = position.lower()
+        printed[f"cm_error_{key}"] = cm_error
         drive_in = 2e-4 - 1e-4j
         supply_in = 3e-5 + 2e-5j
         printed[f"dc_in_{key}"] = 1e-4 + 0j
@@ -236,6 +237,27 @@ def test_ota_figures_take_the_gain_at_1_hz():
         assert found[position]["coupling_im"] == pytest.approx(complex(c).imag, abs=1e-15)
 
 
+def test_ota_figures_keep_the_common_mode_error_and_its_sign():
+    errors = (1.5e-3, -2.5e-3, 0.0, 4e-4, -7e-4)
+    found = characterise.ota_figures(ota_printout(4000, [1e-5] * 5, cm_errors=errors))
+    assert [found[position]["cm_error"] for position in characterise.POSITIONS] == list(errors)
+
+
+@pytest.mark.parametrize("garble", ["missing", "complex"])
+def test_missing_or_complex_common_mode_error_fails(garble):
+    printed = ota_printout(4000, [1e-5] * 5)
+    if garble == "missing":
+        del printed["cm_error_v3"]
+    else:
+        printed["cm_error_v3"] = 1e-3 + 1e-4j
+    with pytest.raises(MeasureError, match="cm_error_v3"):
+        characterise.ota_figures(printed)
+    text = "".join(f"{name} = {value.real:.6e}\n" for name, value in printed.items()
+                   if name != "cm_error_v3")
+    with pytest.raises(MeasureError, match="not printed: cm_error_v3"):
+        characterise.read_printout(text, characterise.ota_names())
+
+
 def table_of(gains, couplings):
     return {position: {"gain": list(gains), "coupling_re": [c.real for c in couplings],
                        "coupling_im": [c.imag for c in couplings]}
@@ -249,6 +271,44 @@ def test_worst_gain_and_coupling_in_both_orders(order):
     table["V5"]["coupling_re"] = [0.0, -7e-5][::order]
     assert characterise.worst_gain(table) == 2500.0
     assert characterise.worst_coupling(table) == pytest.approx(math.hypot(7e-5, 0.0))
+
+
+def cm_table(errors):
+    """Seeds' common-mode errors (V), one list for each position."""
+    return {position: {"cm_error": list(values)}
+            for position, values in zip(characterise.POSITIONS, errors)}
+
+
+def test_cm_error_spread_known_answer():
+    # 10 values, mean -1 mV, squared deviations summing to 36 mV^2
+    errors = [[-1e-3, -1e-3], [2e-3, -4e-3], [-1e-3, -1e-3], [2e-3, -4e-3], [-1e-3, -1e-3]]
+    mean, sigma, worst = characterise.cm_error_spread(cm_table(errors))
+    assert mean == pytest.approx(-1e-3, abs=1e-12)
+    assert sigma == pytest.approx(2e-3, rel=1e-9)
+    assert worst == pytest.approx(-4e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("pair, expected", [((3e-3, -5e-3), -5e-3), ((-3e-3, 5e-3), 5e-3)])
+def test_worst_cm_error_in_both_orders(order, pair, expected):
+    errors = [[1e-4, -2e-4]] * 5
+    errors[3] = list(pair)[::order]
+    assert characterise.cm_error_spread(cm_table(errors))[2] == expected
+
+
+@pytest.mark.parametrize("garble", ["missing", "empty", "nan", "text"])
+def test_missing_or_garbled_cm_errors_fail(garble):
+    table = cm_table([[1e-4, -2e-4]] * 5)
+    if garble == "missing":
+        del table["I2"]
+    elif garble == "empty":
+        table["I2"]["cm_error"] = []
+    elif garble == "nan":
+        table["I2"]["cm_error"] = [1e-4, math.nan]
+    else:
+        table["I2"]["cm_error"] = [1e-4, "abc"]
+    with pytest.raises(MeasureError, match="I2"):
+        characterise.cm_error_spread(table)
 
 
 def test_equal_couplings_mean_no_mismatch():

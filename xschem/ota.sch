@@ -91,7 +91,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l42 lab=ctrl}
 C {lab_pin.sym} 20 330 0 1 {name=l43 lab=topn}
 C {lab_pin.sym} 20 300 0 1 {name=l44 lab=vdd}
-T {3 copies against 2 in MD2: 0.75 uA when the error pair is balanced} 100 288 0 0 0.2 0.2 {}
+T {3 copies against 2 in MD2: 0.75 uA at balance's level, near the 0.77 uA the branch needs} 100 288 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 450 0 0 {name=MP2 l=2u w=2u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 450 0 0 {name=l46 lab=ctrl}
@@ -170,36 +170,52 @@ C {lab_pin.sym} 2480 -1050 0 0 {name=l90 lab=vbn}
 C {lab_pin.sym} 2520 -1020 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2520 -1050 0 1 {name=l92 lab=vss}
 T {1 vbn unit: 1 uA} 2600 -1062 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -900 0 0 {name=ME1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -900 0 0 {name=ME1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -930 0 1 {name=l93 lab=balance}
 C {lab_pin.sym} 2480 -900 0 0 {name=l94 lab=sense}
 C {lab_pin.sym} 2520 -870 0 1 {name=l95 lab=errtail}
 C {lab_pin.sym} 2520 -900 0 1 {name=l96 lab=vss}
-T {weak inversion for gain with 0.5 V inputs} 2600 -912 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -750 0 0 {name=ME2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 um2: 1.4 mV offset sigma; W/L 1/4 holds gm to 7 uS, which sets the crossover} 2600 -912 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -750 0 0 {name=ME2 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -780 0 1 {name=l97 lab=ctrl}
 C {lab_pin.sym} 2480 -750 0 0 {name=l98 lab=vcmo}
 C {lab_pin.sym} 2520 -720 0 1 {name=l99 lab=errtail}
 C {lab_pin.sym} 2520 -750 0 1 {name=l100 lab=vss}
 T {as ME1} 2600 -762 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -600 0 0 {name=MD1 l=2u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -600 0 0 {name=MD1 l=4u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -630 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 2480 -600 0 0 {name=l102 lab=balance}
 C {lab_pin.sym} 2520 -570 0 1 {name=l103 lab=balance}
 C {lab_pin.sym} 2520 -600 0 1 {name=l104 lab=vdd}
-T {equal to MD2 so that both drains sit alike} 2600 -612 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -450 0 0 {name=MD2 l=2u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {diode of the mirror load, equal to MD2} 2600 -612 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -450 0 0 {name=MD2 l=4u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -480 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 2480 -450 0 0 {name=l106 lab=ctrl}
+C {lab_pin.sym} 2480 -450 0 0 {name=l106 lab=mgate}
 C {lab_pin.sym} 2520 -420 0 1 {name=l107 lab=ctrl}
 C {lab_pin.sym} 2520 -450 0 1 {name=l108 lab=vdd}
-T {diode of the 2:3 mirror into MP1 and MP2} 2600 -462 0 0 0.2 0.2 {}
+T {mirror load, gain 50 at ctrl; at MP's VSG for 0.75 uA, so ctrl rests near balance; 32 um2 keeps its offset share to 0.7 mV} 2600 -462 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 -300 0 0 {name=CZ model=cap_cmim w=48.25e-6 l=48.25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 -330 0 1 {name=l181 lab=mgate}
+C {lab_pin.sym} 2500 -270 0 1 {name=l182 lab=ctrl}
+T {3.5 pF: above 15 to 25 kHz MD2 is a diode on ctrl, which keeps a second pole out of the common-mode crossover} 2600 -312 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -150 0 0 {name=MRP l=22u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -180 0 1 {name=l183 lab=mgate}
+C {lab_pin.sym} 2480 -150 0 0 {name=l184 lab=vbn}
+C {lab_pin.sym} 2520 -120 0 1 {name=l185 lab=balance}
+C {lab_pin.sym} 2520 -150 0 1 {name=l186 lab=vdd}
+T {with MRN 1.8 to 3 MOhm at every corner; gate at vbn, not vss, because 1 V across its oxide leaked up to 0.3 nA at ff_hot} 2600 -162 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 0 0 0 {name=MRN l=22u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 -30 0 1 {name=l187 lab=mgate}
+C {lab_pin.sym} 2480 0 0 0 {name=l188 lab=vdd}
+C {lab_pin.sym} 2520 30 0 1 {name=l189 lab=balance}
+C {lab_pin.sym} 2520 0 0 1 {name=l190 lab=vss}
+T {carries the tie at ss_cold, where MRP is off} 2600 -12 0 0 0.2 0.2 {}
 T {Switched-capacitor sensing
 --------------------------} 3260 -1180 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 3300 -1050 0 0 {name=CC1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -1080 0 1 {name=l109 lab=outp}
 C {lab_pin.sym} 3300 -1020 0 1 {name=l110 lab=sense}
-T {0.1 pF: light on the output, 20 times the gate of ME1} 3400 -1062 0 0 0.2 0.2 {}
+T {0.1 pF: light on the output; with CC2 twice the 95 fF gate of ME1} 3400 -1062 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3300 -900 0 0 {name=CC2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3300 -930 0 1 {name=l111 lab=outn}
 C {lab_pin.sym} 3300 -870 0 1 {name=l112 lab=sense}
@@ -308,5 +324,5 @@ C {lab_pin.sym} 4180 -600 0 0 {name=l178 lab=rstb}
 C {lab_pin.sym} 4220 -570 0 1 {name=l179 lab=outn}
 C {lab_pin.sym} 4220 -600 0 1 {name=l180 lab=vdd}
 T {as SRSTp} 4300 -612 0 0 0.2 0.2 {}
-T {ota_loop injects at topp and topn and reads ctrl, sense and the gm of MP1 and MP2:
-these names must not change.} -1100 -500 0 0 0.2 0.2 {}
+T {ota_loop injects at topp and topn and reads ctrl, sense and the gm and cdg of MP1 and MP2:
+these names must not change, and ctrl must stay the gate of MP1 and MP2 alone.} -1100 -500 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 * ============================================================================
-* ota_positions.sp  --  gain and supply coupling of each ladder OTA
+* ota_positions.sp  --  gain, supply coupling and common mode of each OTA
 * ============================================================================
 
 * The title line and the includes of the header, the cells and the ladder
@@ -22,6 +22,12 @@ set positions = ( v1 i2 v3 i4 v5 )
 * so that the nominal operating point can start the mismatched runs.
 op
 print all > @operating_point@
+
+* output common mode at rest, against vcmo
+foreach s $positions
+  let cm_error_{$s} = (v(xs{$s}.ap) + v(xs{$s}.an))/2 - v(xs{$s}.vcmo)
+  print cm_error_{$s}
+end
 
 * ----------------------------------------------------------------------------
 * Differential drive at 1 Hz and at the ripple frequency
