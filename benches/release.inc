@@ -17,6 +17,17 @@ foreach stage v1 i2 v3 i4 v5
   print cm_release_mv_$stage
 end
 
+* the same over the last eight clock periods, where the switched-capacitor
+* sensing runs and the leakage of the sense node counts
+let run_end = time[length(time)-1]
+let rest_from = run_end - 8*clock_period
+foreach stage v1 i2 v3 i4 v5
+  unlet cm_at_rest
+  meas tran cm_at_rest avg cm_$stage from=$&rest_from to=$&run_end
+  let cm_rest_mv_$stage = cm_at_rest*1e3
+  print cm_rest_mv_$stage
+end
+
 * iterations and clock periods for measure.iterations
 let clock_periods = time[length(time)-1]/clock_period
 rusage traniter > traniter.txt

@@ -13,7 +13,10 @@ reading only, added cases S1 to S3. The first-cut channel was then read
 as netlists and decks, with its failing runs reproduced on scratch copies
 (cases L1 to L8), and the plan as changed after it was read once more
 (cases H1 to H4). Drawing the capacitor array and running every block at
-the crossed corners added cases A1 to A5 and X1 to X6. Each case is listed below with its
+the crossed corners added cases A1 to A5 and X1 to X6. A review of the
+channel as built, which read its netlists, decks and records and
+reproduced its runs on scratch copies, added cases T1 to T8, and the plan
+as changed after it was read once more (cases U1 to U5). Each case is listed below with its
 severity, the fix or the reason for none, and the test or run that covers
 it. A case marked open is also on the pending list that CI prints.
 
@@ -311,6 +314,81 @@ it. A case marked open is also on the pending list that CI prints.
      - medium
      - Records are printed with 15 digits.
      - supply_ripple at tt
+   * - T1
+     - The drawn array couples the two halves unequally: i2_sumn carries
+       140.2 fF of wiring to vss against 104.5 fF on i2_sump, and
+       v1_sump couples 23.9 fF to v5_sumn against 0 fF on the mirror
+       pair. supply_ripple at ff_hot reads 46.2 dB.
+     - high
+     - The array is redrawn so that turning it 180 degrees about its
+       centre exchanges every p net with its n net; the array bench
+       prints the largest p/n wiring asymmetry over every pair of nets
+       and over the summing-node and top-plate nets (0 fF at every
+       corner, budget 0.5 fF).
+     - array_ratios (pn_asymmetry_ff, pn_asymmetry_sum_top_ff);
+       tests/test_array_ratios.py; supply_ripple at every corner
+   * - T2
+     - The output common mode sits low of vcmo on every die: over 100
+       characterised OTAs at tt the error at rest has a mean of -8.3 mV
+       and a sigma of 8.1 mV, and four seeds hold an OTA at -20.9 to
+       -24.9 mV. The error stage has a gain of about one.
+     - high
+     - The error stage has a mirror load, lagged to a diode above the
+       common-mode crossover, and a 2/8 um error pair (failure notes,
+       section 30).
+     - ota_loop (cm_error_mv at every corner); the model
+       characterisation (ota_cm_error_mean, sigma and worst)
+   * - T4
+     - Where a switch works at vcmi the PMOS of the transmission gate
+       never conducts, adds 0.7 to 1.3 fF to the summing node, leaks
+       8.5 pA at ff_hot and its injection is not cancelled.
+     - medium
+     - An NMOS switch with two half-size dummies on the late complement
+       (swn) on every node at vcmi. The output-pair reset shorts stay,
+       because without them an OTA offset leaves three times the
+       differential output at release (failure notes, section 28).
+     - sw_block (ronn, qinjn and leakn figures at every corner)
+   * - T8
+     - With every transient completing, sign-off would cost 317 to 413
+       CPU minutes, past CI's two hours on a 2-core machine.
+     - high
+     - model_match takes its figure from the tone bench's own first
+       15 ms, which removes a second transistor run at every corner, and
+       .ci/run prints its CPU time.
+     - .ci/run's CPU line; the README's run-time section
+   * - U1
+     - Centring moves the mean of the output common mode but not its
+       spread, and a larger mirror cut the common-mode margin to 48.5
+       deg.
+     - high
+     - As T2: the spread is divided by the error stage's gain, and the
+       common-mode margin is at least 61.97 deg at every corner.
+     - as T2; cm_phase_margin_deg of ota_loop
+   * - U3
+     - CI fits two hours on 2 cores only while runs stop, and stop
+       instants move with any change.
+     - high
+     - As T8; every transient bench prints its iterations per clock
+       period.
+     - .ci/run's CPU line; iterations_per_clock of tone, startup and
+       supply_ripple
+   * - U4
+     - A spread of 12 mV over the seeds contradicts the rule that rst_n
+       is released once every output common mode is within 10 mV.
+     - medium
+     - Every seed within 8 mV (worst +4.95 mV at tt). The running
+       channel rests up to a few millivolts above its release value,
+       from charge on the sense node that the fixtures of ota_loop do
+       not see (failure notes, section 30).
+     - the model characterisation; cm_release_mv and cm_rest_mv of
+       every channel bench
+   * - U5
+     - 70 dB cannot hold on the mismatch samples: the OTAs' measured
+       coupling alone leaves about 53 dB on the worst sample.
+     - medium
+     - 70 dB applies to the nominal runs; the samples keep the
+       specification's 40 dB and are printed.
+     - supply_ripple and its four samples
 
 2 Cases that hold
 =================

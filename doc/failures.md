@@ -155,3 +155,27 @@ The first decoder run through the channel model missed the 203.5 Hz tone: one ri
 ## 27 Decoder flow
 
 With a clock-tree buffer distance of 100 um the root buffer drove all 16 leaf buffers of the decoder's core, against the library's fanout limit of 8; 50 um mends it. The first timing script left tone without an input delay, so OpenSTA reported the synchroniser's first stage as unconstrained; tone now has an input delay of 0 on clk besides its 10 ns bound. The router's own rule check warns that it cannot check the via enclosure rules that the platform writes without a cut class, and both timing corners read one nominal extraction, so those two parts stay listed in `signoff/pending`.
+
+## 28 Switches at vcmi
+
+The top-plate, summing-node and reset switches sit at vcmi, where the PMOS of the transmission gate never conducts, so they became an NMOS switch with two half-size dummies (xschem/swn.sch). The first wiring drove the dummies from the early complements p1eb and p2eb. clkgen makes each early phase from its complement through one inverter, so p1eb rises about 1 ns before p1e falls (a scratch clkgen run at ss_cold with 200 fF on each line), and the dummies filled partly through the switch that was still closed: the sw bench read -0.097, -0.038 and -0.153 fC at tt, ss_cold and ff_hot (qinjn_early_fc), no better than the transmission gate. The dummies now take the late complements p1b and p2b, which rise about 7 ns after the early phase falls, and inject 0.012, 0.004 and 0.025 fC (qinjn_late_fc). The reset switches keep rstb, which rises with rst's fall. p1eb and p2eb now drive nothing in the ladder.
+
+The sw bench's open leakage was mostly rshunt. With 1 TOhm from every node, the source of the open switch also fed 0.25 pA into the node, which at tt is the size of the leakage itself (0.014 pA was printed against 0.264 pA of leakage). The bench now subtracts the current of a bare reference source held at the same voltage, and the figure does not move with rshunt at 1e13 or 1e16.
+
+The ladder's output-pair reset shorts (xr1o to xr5o) were to be removed if the OTA's own reset switches, which join each output to the common-mode sense node, held the outputs alone. The nominal channel is symmetric and reads no differential output at release either way, so scratch runs of the tone deck put 3.3 mV of offset in series with every OTA input and ran to 0.6 ms. The worst differential output at release read 0.214 mV with the shorts and 0.643 mV without them at tt, and 8.9 mV against 25.8 mV at ss_cold, where the two series transmission gates through the sense node reach 320 kOhm near vcmo. The shorts stay, and they cost no iterations (1,250.8 against 1,249.6 per clock period at tt).
+
+## 29 Mirrored array wiring
+
+The array was redrawn so that turning it 180 degrees about its centre gives the same drawing with every p net and its n net exchanged (section 24). The first symmetric drawing read no p/n asymmetry but a worst ratio error of 0.104 to 0.111 % at tt, on CC31 against CA_V1: in the row shared with v3_sum, v1_sump's track ran along ten CA_V3n units whose bottom plate, v3_outn, is also CC31p's, and each added about 0.15 fF to CC31. Nets whose capacitors share bottom plates are now packed from their own exit ends, which brought that ratio to 0.00 %. CIN against CA_V1 then read 0.094, 0.072 and 0.121 % at tt, ss_cold and ff_hot, because CIN's 7.2 um fractional unit carries more wiring for its capacitance while CA_V1's units, alternating with the other half, had no neighbour of their own net. Metal5 vss lines between the columns made no useful difference and were taken out; giving every unit in rows that hold both halves exactly one neighbour of its own net brought the worst to 0.075, 0.061 and 0.099 %.
+
+Two faults of the drawing were met on the way. A general rule for the track that a dummy ties to picked the upper track in the ring row above the array, where no vss strip runs, and LVS failed on unconnected dummy plates; rows with both tracks free now have their own tie rule. The column boundaries lie 2.5 nm off the 5 nm grid, so snapping left 5 nm slivers in the vss via stacks that differed from their mirror images; every offset from a boundary is now an odd multiple of 2.5 nm, and a KLayout XOR of the metal and MIM layers against the turned drawing is empty (a scratch script, not committed).
+
+## 30 Common-mode feedback with gain in its error stage
+
+The error pair of the common-mode feedback was loaded by two diodes, a gain of about one, so the folded branches' current mismatch reached the output common mode almost undivided: over the characterisation's 20 seeds at tt the error at rest had a mean of -8.3 mV and a sigma of 8.1 mV. MD2 is now a mirror load (gain about 50 at ctrl) whose gate is tied to the diode side through two long MOS devices of 1.8 to 3 MOhm and to ctrl through CZ (3.5 pF), so it acts as a diode above 15 to 25 kHz and ctrl adds no second pole at the loop's crossover. The error pair is 2/8 um (1.4 mV of offset sigma). ota_loop reads -0.05, -0.06 and -0.12 mV at rest at tt, ss_cold and ff_hot and a common-mode margin of at least 61.97 deg, and the characterisation at tt reads a sigma of 1.72 mV and a worst of +4.95 mV over 100 OTAs.
+
+Five faults were met on the way. Miller capacitors from the outputs to ctrl left a positive loop through the sense node once the top sources' gain was removed, and ota_loop's return ratio read margins above 400 deg; ctrl is compensated at its own node instead, so that it drives no gate but MP1 and MP2 and the bench's method holds. The bench took the top sources' transadmittance as gm alone, and at the new loop gain of 1e5 their 20 fF of gate-to-drain capacitance put a false pole near 3 kHz; it now uses gm - j*w*cdg, sweeps from 1 mHz and reduces each margin to -180 to 180 deg, which moves the old design's worst margin from 58.93 to 58.55 deg. The first lag zero, near 74 kHz, left 52.6 deg at v3i; a larger CZ and tie resistance mended it. The tie's PMOS first had its gate on vss, and 1 V across its oxide leaked 0.28 nA at ff_hot (-1.76 mV) while its 8 to 10 MOhm at ss_cold stopped the operating point converging; its gate is on vbn and an NMOS in parallel carries the tie at ss_cold. Larger mirror devices (4/4 um against 2/2) brought the sigma from 2.20 to 1.72 mV and the worst margin at tt from 69.6 to 62.3 deg.
+
+ota_stage.inc holds the sense node at the output average at DC, so neither ota_loop nor the characterisation sees charge that reaches the sense node while the switched capacitors run. The channel benches now print each OTA's output common mode averaged over the last eight clock periods (cm_rest_mv). With share capacitors equal to CC1, a 2 ms scratch run of the tone deck read +4.8 to +5.0 mV at tt and +4.4 to +4.5 mV at ff_hot, while the error at release, with the sense node shorted to the outputs, read -0.02 and -0.14 mV. The larger error pair leaks about 4 pA into the sense node at tt, and the share capacitors must carry that charge away each clock. Share capacitors four times CC1 (0.4 pF) brought the same runs to +2.7 to +2.9 mV at tt and +3.5 to +3.7 mV at ff_hot, so part of the error does not scale with them.
+
+Share capacitors of 0.8 pF, a third attempt in a scratch netlist, read +2.4 to +2.5 mV at tt and +3.4 to +3.6 mV at ff_hot, so about 2 mV at tt and 3.3 mV at ff_hot of the running error do not come from charge on the sense node. The cell keeps 0.4 pF, and the running error at ff_hot stands in the pending list against the plan's 3 mV.
