@@ -296,11 +296,13 @@ def decoder_counts(text):
 # Characterisation
 # ----------------------------------------------------------------------------
 
-def characterise(folder):
+def characterise(folder, seeds=None):
     path = Path(folder) / "parameters.json"
-    done = subprocess.run([sys.executable, "-m", "model.characterise", "--json", str(path),
-                           "--dir", str(Path(folder) / "characterise")], cwd=ROOT,
-                          capture_output=True, text=True)
+    command = [sys.executable, "-m", "model.characterise", "--json", str(path),
+               "--dir", str(Path(folder) / "characterise")]
+    if seeds is not None:
+        command += ["--seeds", str(seeds)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="")
     if done.returncode != 0:
         raise MeasureError(f"characterisation failed: {done.stderr.strip()[-600:]}")

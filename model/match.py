@@ -41,6 +41,34 @@ def edge_error(transistor, model):
 
 
 # ----------------------------------------------------------------------------
+# Model parameters of the nominal run
+# ----------------------------------------------------------------------------
+# The transistor run has no mismatch, so the model takes each OTA's nominal
+# gain and coupling, and the characterisation runs the fewest seeds it
+# accepts, which it still checks for mismatch acting.
+
+FEWEST_SEEDS = 2
+
+
+def nominal_parameters(found):
+    values = bench.model_parameters(found)
+    try:
+        nominal = found["ota_nominal"]
+    except (KeyError, TypeError):
+        raise MeasureError("parameters: no nominal OTA") from None
+    for position in bench.POSITIONS:
+        entry = nominal.get(position)
+        if not entry:
+            raise MeasureError(f"parameters: no nominal OTA at {position}")
+        gain = float(entry["gain"])
+        if not gain > 0.0:
+            raise MeasureError(f"parameters: nominal gain at {position} is not positive")
+        values[f"GAIN_{position}"] = gain
+        values[f"COUPLING_{position}"] = abs(complex(entry["coupling_re"], entry["coupling_im"]))
+    return values
+
+
+# ----------------------------------------------------------------------------
 # Transistor run: the tone bench's deck, whole
 # ----------------------------------------------------------------------------
 
@@ -107,7 +135,7 @@ def main(argv=None):
     folder = Path(args.dir).resolve()
 
     # model first: it is quick, and a broken characterisation fails early
-    values = bench.model_parameters(bench.characterise(folder))
+    values = nominal_parameters(bench.characterise(folder, seeds=FEWEST_SEEDS))
     binary = bench.compile_bench(values, folder, "match", [bench.MODEL, bench.CHANNEL])
     stop = bench.RELEASE_S + RUN_S
     model = bench.simulate(binary, folder, "model_tone.dat", tone_hz=bench.TONE_HZ,

@@ -253,3 +253,27 @@ def test_tone_deck_is_run_whole(tmp_path):
     assert ".param tstop = {trelease + 25m}" in deck
     assert f".include {tmp_path / 'header.spice'}" in deck.splitlines()[1]
     assert deck.rstrip().endswith(".end")
+
+
+def test_comparison_takes_the_nominal_ota():
+    found = design(gain=3000.0, coupling=1e-4)
+    found["ota_nominal"] = {p: {"gain": 4500.0, "coupling_re": 3e-5, "coupling_im": -4e-5}
+                            for p in bench.POSITIONS}
+    values = match.nominal_parameters(found)
+    for position in bench.POSITIONS:
+        assert values[f"GAIN_{position}"] == pytest.approx(4500.0)
+        assert values[f"COUPLING_{position}"] == pytest.approx(5e-5)
+    assert bench.model_parameters(found)["GAIN_V1"] == pytest.approx(3000.0)
+
+
+def test_comparison_without_a_nominal_ota_fails():
+    found = design()
+    with pytest.raises(MeasureError):
+        match.nominal_parameters(found)
+    found["ota_nominal"] = {p: {"gain": 4500.0, "coupling_re": 0.0, "coupling_im": 0.0}
+                            for p in bench.POSITIONS if p != "I4"}
+    with pytest.raises(MeasureError):
+        match.nominal_parameters(found)
+    found["ota_nominal"]["I4"] = {"gain": 0.0, "coupling_re": 0.0, "coupling_im": 0.0}
+    with pytest.raises(MeasureError):
+        match.nominal_parameters(found)

@@ -60,20 +60,24 @@ Further figures of the same runs follow. With mismatch, a different set of draws
 | Summing-node common mode against vcmi, 1 ms after release (mV) | printed | stops | stops | 8.0 |
 | Newton iterations per clock period (tone, startup, supply_ripple) | 600 | samples 1,195 to 1,246 | tone 1,411, ripple 1,324 | startup 1,148, ripple 1,326 |
 
-The block figures below come from the block benches at each corner (`signoff sim`, 2026-12-20, after the mends of failure notes section 20), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
+The block figures below come from the block benches at each corner (`signoff sim`, 2026-12-20, after the mends of failure notes section 20; the OTA and switch rows from the `signoff sim` runs of ota_loop and sw_block on 2026-12-21 with the common-mode feedback and switches of failure notes sections 28 and 30), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Budget or limit |
 |---|---|---|---|---|---|
 | Ladder flatness 67 to 254.1 Hz (dB) | ratio script | 0.51 | | | 1.0 (specification, on the model) |
 | Ladder 150 Hz over 300 Hz (dB) | ratio script | 33.2 | | | 30 (specification, on the model) |
-| OTA differential phase margin, worst of 10 (deg) | ota_loop | 79.8 | 80.3 | 78.9 | 60 (specification) |
-| OTA common-mode phase margin, worst of 10 (deg) | ota_loop | 58.9 | 58.3 | 59.8 | 45 (specification) |
-| OTA DC gain, smallest (dB) | ota_loop | 73.0 | 76.3 | 68.5 | 60 |
+| OTA differential phase margin, worst of 10 (deg) | ota_loop | 79.8 | 80.3 | 79.0 | 60 (specification) |
+| OTA common-mode phase margin, worst of 10 (deg) | ota_loop | 62.3 | 62.0 | 63.3 | 45 (specification), 55 (plan) |
+| OTA output common-mode error at rest, worst of 10, sense held at the output average (mV) | ota_loop | -0.05 | -0.06 | -0.12 | 3 (plan) |
+| OTA DC gain, smallest (dB) | ota_loop | 73.0 | 76.3 | 68.6 | 60 |
 | OTA loaded unity-gain frequency, smallest (kHz) | ota_loop | 378 | 400 | 354 | 200 |
-| OTA supply current (uA) | ota_loop | 6.43 | 6.22 | 6.63 | 8 |
+| OTA supply current (uA) | ota_loop | 6.41 | 6.21 | 6.59 | 8 |
 | Bias current with ibias (uA) | bias_block | 8.92 | 8.63 | 9.25 | 12 |
 | vcmo / vcmi (V) | bias_block | 0.504 / 0.277 | 0.548 / 0.300 | 0.460 / 0.252 | 0.50 / 0.25 to 0.30 |
-| Switch on-resistance, worst 0.15 to 0.85 V (kOhm) | sw_block | 17.2 | 320 | 5.83 | 660 at ss_cold |
+| Transmission gate on-resistance, worst 0.15 to 0.85 V (kOhm) | sw_block | 17.2 | 320 | 5.83 | 660 at ss_cold |
+| Transmission gate injected charge at 0.5 V / open leakage (fC / pA) | sw_block | -0.107 / 0.26 | -0.075 / 0.04 | -0.135 / 5.35 | printed |
+| NMOS switch at vcmi, on-resistance 0.20 to 0.35 V (kOhm) | sw_block | 6.38 | 19.7 | 3.96 | 750 at ss_cold (3 us with 4 pF) |
+| NMOS switch injected charge as wired / open leakage (fC / pA) | sw_block | 0.012 / 0.30 | 0.004 / 0.02 | 0.025 / 4.28 | printed |
 | Clock non-overlap gap (ns) | clkgen_block | 19.1 | 21.5 | 18.5 | 10 at ff_hot |
 | Early-phase lead (ns) | clkgen_block | 6.84 | 7.73 | 6.96 | 5 at ff_hot |
 | Phase edge, slowest 10 to 90 % (ns) | clkgen_block | 0.87 | 1.25 | 0.79 | 2 at ss_cold |
@@ -160,7 +164,7 @@ make test
 | `make records` | the passives at every corner and the tone at ss_cold with a source common mode of 0.40 and 0.60 V (`passives.txt`, `source_cm.txt`) |
 | `make record-match` | model_match on the tone records that `make record-dense` leaves in `build/record`, at every corner (`match.txt`) |
 
-`make plot-response`, `make plot-match` and `make plot-psrr` rerun the model benches (and model_match at ss_cold) and write the datasheet's plots, `make flow` runs the decoder's OpenROAD flow into `build/flow`, and `make reset-test` runs the decoder's reset test.
+`make plot-response`, `make plot-match` and `make plot-psrr` rerun the model benches (and the tone bench at ss_cold) and write the datasheet's plots, `make flow` runs the decoder's OpenROAD flow into `build/flow`, and `make reset-test` runs the decoder's reset test.
 
 The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshunt` are a copy of the kit's model files with `swigate` set to 0, made under `build/nogate` by `make nogate-models`; they are never committed and give no signed-off figure. The records of `standin`, `repro-stop`, `record-reltol`, `record-rshunt` and `records` were made with the schematic array and its estimated wire loads, before the array was drawn, and have not been rerun since.
 
@@ -168,13 +172,13 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells (aa_filter, cap_array, sw, ota, clkgen, smooth, comparator, bias) |
+| `xschem/` | leaf cells (aa_filter, cap_array, sw, swn, ota, clkgen, smooth, comparator, bias) |
 | `spice/` | hand-written levels above them (ladder, squelch) |
 | `layout/` | the capacitor array's Magic script |
 | `benches/` | ngspice decks and the listed bench clock (`clock.inc`); `benches/blocks/` holds the block benches, `benches/repro/` the stop reproductions, and `crossed.toml` and `dense.toml` the configurations of two record targets |
 | `scripts/` | ladder ratios (typed by hand into `xschem/cap_array.sch`, whose netlist `layout/cap_array.tcl` reads), the bench clock's writer, the stand-in and reproduction runners, the build check for the extracted array, the tone and layout plots |
 | `measure/` | edge-period, ripple-fit, iteration-count and array-ratio measurements used by the benches, and the batch ngspice runner of the project's own decks |
-| `model/` | the real-number channel model and its Icarus testbenches, the block characterisation and its decks, and the model, model_match and decoder benches |
+| `model/` | the real-number channel model and its Icarus testbenches, the block characterisation and its decks, the model and decoder benches, and the tone bench's run with its comparison against the model |
 | `rtl/` | the CTCSS decoder |
 | `benches/logic/` | the decoder's reset test and its unit testbench |
 | `flow/` | the decoder's OpenROAD flow settings, constraints and script |

@@ -159,7 +159,7 @@ Two parts of that check are left out and stand in `signoff/pending`. The router 
 
 The tone run at tt stops before its end on the kit's models, so power has no signed-off figure. The dense record reads 51.1 uW at tt, and the signed-off tone run at ss_cold reads 44.4 uW, against the 150 uW limit.
 
-The drawn part of the channel is the capacitor array, 305.9 by 384.0 um (0.117 mm2), shown below as drawn by `layout/cap_array.tcl` (`make plot-layout`). The other cells of the channel are schematics. The routed decoder's core is 176 by 174 um.
+The drawn part of the channel is the capacitor array, 288.7 by 385.0 um (0.111 mm2), shown below as drawn by `layout/cap_array.tcl` (`make plot-layout`). The other cells of the channel are schematics. The routed decoder's core is 176 by 174 um.
 
 ![Capacitor array](cap_array.png)
 

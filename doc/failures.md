@@ -179,3 +179,7 @@ Five faults were met on the way. Miller capacitors from the outputs to ctrl left
 ota_stage.inc holds the sense node at the output average at DC, so neither ota_loop nor the characterisation sees charge that reaches the sense node while the switched capacitors run. The channel benches now print each OTA's output common mode averaged over the last eight clock periods (cm_rest_mv). With share capacitors equal to CC1, a 2 ms scratch run of the tone deck read +4.8 to +5.0 mV at tt and +4.4 to +4.5 mV at ff_hot, while the error at release, with the sense node shorted to the outputs, read -0.02 and -0.14 mV. The larger error pair leaks about 4 pA into the sense node at tt, and the share capacitors must carry that charge away each clock. Share capacitors four times CC1 (0.4 pF) brought the same runs to +2.7 to +2.9 mV at tt and +3.5 to +3.7 mV at ff_hot, so part of the error does not scale with them.
 
 Share capacitors of 0.8 pF, a third attempt in a scratch netlist, read +2.4 to +2.5 mV at tt and +3.4 to +3.6 mV at ff_hot, so about 2 mV at tt and 3.3 mV at ff_hot of the running error do not come from charge on the sense node. The cell keeps 0.4 pF, and the running error at ff_hot stands in the pending list against the plan's 3 mV.
+
+## 31 Stop instants with the drawn core's changes
+
+With the mirrored array, the NMOS switches and the new common-mode feedback, the stops of section 5 moved again (signoff run of 2026-12-21). Every nominal supply_ripple run now completes (89.06, 88.68 and 86.16 dB at tt, ss_cold and ff_hot), but the tone runs stop at 17.63 ms (tt), 5.95 ms (ss_cold, which completed before) and 15.15 ms (ff_hot), the startup runs in the supply ramp at 52.8, 67.1 and 42.2 us, and three of the four mismatch samples of supply_ripple at 8.99, 8.12 and 1.05 ms. A scratch startup run at ff_hot with the earlier common-mode feedback and the present array and switches completed (0.123 ms), so the new feedback moved that stop into the ramp, as any netlist change can. On the stopped tone record at tt, whose first 15.5 ms are complete, the model comparison reads 5.7 us, but the tone command fails as a whole and the rows stay pending under 'tool:'.
