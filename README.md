@@ -13,52 +13,51 @@ aitch-squelch is the sub-audio channel of a land-mobile radio's signalling chip 
 
 ## 1 Status
 
-Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. The ladder's capacitor array is drawn, passes DRC and LVS, and every channel bench simulates its extracted netlist. Every block bench has also been run at the crossed corners of supply, temperature and passives (section 4).
+Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. The ladder's capacitor array is drawn with each p net wired as the mirror image of its n net, passes DRC and LVS, and every channel bench simulates its extracted netlist. The switches at vcmi are NMOS switches with half-size dummies, and the OTA's common-mode feedback has gain in its error stage. Every block bench has also been run at the crossed corners of supply, temperature and passives (section 4).
 
-The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" at clock edges or in the supply ramp of some runs, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:'. `make standin` records their figures on a scratch copy of the models with the gate current off, `make record-dense` runs them on the kit's models with shorter steps, and `doc/failures.md` (sections 5, 22 and 23) lists every run tried. The real-number channel model (`model/squelch_model.sv`) meets every model row at the three corners with parameters that its bench simulates at each corner from the blocks and the extracted array, and the decoder (`rtl/ctcss_decoder.sv`) names all 50 standard tones through it. model_match, which compares the two, has a figure where its transistor run completes. The datasheet is `doc/datasheet.md`.
+The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" at clock edges or in the supply ramp of some runs, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:'. `make standin` records their figures on a scratch copy of the models with the gate current off, `make record-dense` runs them on the kit's models with shorter steps, and `doc/failures.md` (sections 5, 22 and 23) lists every run tried. The real-number channel model (`model/squelch_model.sv`) meets every model row at the three corners with parameters that its bench simulates at each corner from the blocks and the extracted array, and the decoder (`rtl/ctcss_decoder.sv`) names all 50 standard tones through it. The supply rejection row is met at every corner with 46 dB to spare. model_match, which compares the tone bench's transistor run with the model, has a figure where that run completes. The datasheet is `doc/datasheet.md`.
 
 ## 2 Results
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from the `signoff run signoff/squelch.toml` of this release (8 cores, 2026-12-20), on the kit's models with the extracted capacitor array and the other cells from their schematics. The record-dense column comes from `make record-dense` (doc/records/dense.txt), the same benches on the kit's models with 0.5 us steps and clock edges listed every 2 ns, which is not signed off. The stand-in figures come from `make standin` (doc/records/standin.txt), which ran with the schematic array and its estimated wire loads before the array was drawn and is not signed off.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from `signoff run signoff/squelch.toml` on 2026-12-21 (8 cores), with the mirrored array, the NMOS switches at vcmi and the common-mode feedback of failure notes sections 28 to 30, on the kit's models with the extracted capacitor array and the other cells from their schematics; the `.ci/run` of that commit (c742115) on a clean clone printed the same figures. The record-dense and stand-in columns come from `make record-dense` (doc/records/dense.txt) and `make standin` (doc/records/standin.txt), which were made with the earlier design and are not signed off.
 
-| Row | Limit | Worst figure, kit models | Corner | Margin | Runs that stop (kit models) | make record-dense, kit models | Stand-in, worst |
+| Row | Limit | Worst figure, kit models | Corner | Margin | Runs that stop (kit models) | make record-dense, kit models, earlier design | Stand-in, earlier design |
 |---|---|---|---|---|---|---|---|
-| function_tt: period error from 10 to 25 ms (%) | 5 | none | | | tt at 7.86 ms | 1.12 at tt (2,682 iterations per clock) | 1.06 (tt) |
-| function (%) | 5 | 0.99 | ss_cold | 4.01 | tt at 7.86 ms, ff_hot at 1.16 ms | 1.12 at tt; ss_cold stops at 22.6 ms, ff_hot at 15.2 ms | 1.06 (tt) |
-| power (uW) | 150 at tt | none | | | tt at 7.86 ms | 51.1 at tt | 51.1 (tt) |
-| stability_dm (deg) | 60 | 78.9 | ff_hot | 18.9 | | | |
-| stability_cm (deg) | 45 | 58.3 | ss_cold | 13.3 | | | |
-| startup: output common mode within 20 mV (ms) | 5 | 0.12 | ff_hot | 4.88 | tt at 58 us, ss_cold at 72 us | 0.12 at tt and ff_hot; ss_cold stops at 39 us | 0.12 (every corner) |
-| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 46.2 | ff_hot | 6.2 | tt at 12.09 ms | 69.7, 67.8, 49.7 at tt, ss_cold, ff_hot | 94.8 (ff_hot) |
-| psrr_mismatch, four samples at tt (dB) | 40 | 52.9 | tt, sample 2 | 12.9 | sample 3 at 12.71 ms | 52.1 to 66.7, all four | not run |
-| psrr_stretch (dB, gates nothing) | 55 at tt | none | | | tt at 12.09 ms | 69.7 | 101.8 (tt) |
-| flatness, model (dB) | 1.0 | 0.566 | ff_hot | 0.434 | | | |
-| attenuation_300, model (dB) | 30 | 33.52 | tt | 3.52 | | | |
-| tone_edges, model, 60 to 200 ms (%) | 5 | 0.617 | tt | 4.38 | | | |
-| psrr_model, worst OTA coupling of 20 seeds (dB) | 40 | 55.6 | ss_cold | 15.6 | | | |
+| function_tt: period error from 10 to 25 ms (%) | 5 | none | | | tt at 17.63 ms | 1.12 at tt | 1.06 (tt) |
+| function (%) | 5 | none | | | tt at 17.63 ms, ss_cold at 5.95 ms, ff_hot at 15.15 ms | 1.12 at tt; ss_cold stops at 22.6 ms, ff_hot at 15.2 ms | 1.06 (tt) |
+| power (uW) | 150 at tt | none | | | tt at 17.63 ms | 51.1 at tt | 51.1 (tt) |
+| stability_dm (deg) | 60 | 78.95 | ff_hot | 18.95 | | | |
+| stability_cm (deg) | 45 | 61.97 | ss_cold | 16.97 | | | |
+| startup: output common mode within 20 mV (ms) | 5 | none | | | tt at 52.8 us, ss_cold at 67.1 us, ff_hot at 42.2 us | 0.12 at tt and ff_hot; ss_cold stops at 39 us | 0.12 (every corner) |
+| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 86.16 | ff_hot | 46.16 | | 69.7, 67.8, 49.7 at tt, ss_cold, ff_hot | 94.8 (ff_hot) |
+| psrr_mismatch, four samples at tt (dB) | 40 | 58.72 | tt, sample 4 | 18.72 | samples 1 to 3 at 8.99, 8.12 and 1.05 ms | 52.1 to 66.7, all four | not run |
+| psrr_stretch (dB, gates nothing) | 55 at tt | 89.06 | tt | 34.06 | | 69.7 | 101.8 (tt) |
+| flatness, model (dB) | 1.0 | 0.564 | ff_hot | 0.436 | | | |
+| attenuation_300, model (dB) | 30 | 33.63 | tt | 3.63 | | | |
+| tone_edges, model, 60 to 200 ms (%) | 5 | 0.603 | tt | 4.40 | | | |
+| psrr_model, worst OTA coupling of 20 seeds (dB) | 40 | 57.16 | ss_cold | 17.16 | | | |
 | tones_named, model and decoder (of 50) | 48 | 50 | every corner | 2 | | | |
 | false_opens, model and decoder | 0 | 0 | every corner | 0 | | | |
-| model_match, transistors against the model (us) | 100 | 6.0 | ss_cold | 94.0 | tt at 7.86 ms, ff_hot at 1.16 ms | 11.3 at tt, 7.5 at ss_cold (make record-match) | |
+| model_match, tone bench against the model (us) | 100 | none | | | tt at 17.63 ms, ss_cold at 5.95 ms, ff_hot at 15.15 ms | 11.3 at tt, 7.5 at ss_cold (make record-match) | |
 | decoder_bench, failures at tt | 0 | 0 | tt | 0 | | | |
 | decoder_reset, unknown output bits | 0 | 0 | tt | 0 | | | |
 | flow_setup, worst slack at slow and fast, 5 % derate (ns) | 0 | 9.71 | slow | 9.71 | | | |
 | flow_hold, same (ns) | 0 | 0.112 | fast | 0.112 | | | |
 | flow_violations, detailed route | 0 | 0 | | 0 | | | |
-| array_flatness (dB, signoff/cap_array.toml) | 1.0 | 0.512 | ff_hot | 0.488 | | | |
+| array_flatness (dB, signoff/cap_array.toml) | 1.0 | 0.504 | ss_cold | 0.496 | | | |
 
-The model, model_match, decoder and flow figures come from the same `signoff run`, and `signoff sim` of those benches printed the same figures before it; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds.
+The model, decoder and flow figures come from the same `signoff run`; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds. model_match now takes its figure from the tone bench, which compares the first 15 ms of its own transistor run with the model on the same stimulus, with each OTA's nominal gain and coupling. The tone run at tt stops at 17.63 ms, after the 15.5 ms that the comparison needs, but the bench fails as a whole; the same comparison on that record reads 5.7 us (failure notes, section 31).
 
-The supply rejection fell from 98.2 dB with the schematic array to 46.2 dB at ff_hot with the extracted one (70.4 dB at ss_cold); a `signoff sim` at tt before the last anti-alias change read 60.4 dB and the dense record reads 69.7 dB at tt and 49.7 dB at ff_hot, a spread of several decibels that section 18 of the failure notes puts down to the solver's tolerance. The drawn array couples the two halves of the ladder unequally, by up to 24 fF between summing and top-plate nets of different integrators; the path from the rail has not been isolated yet (failure notes, section 24). The row holds with 6.2 dB to spare.
+With the array's wiring mirrored between the halves (failure notes, section 29), the supply rejection of the nominal runs reads 89.06, 88.68 and 86.16 dB at tt, ss_cold and ff_hot, against 46.2 dB at ff_hot with the earlier drawing. The mismatch sample that completes reads 58.7 dB. The OTAs' measured coupling alone keeps the worst sample near 53 dB even with a perfect array, so the samples are held to the specification's 40 dB and the nominal runs to 70 dB.
 
-Further figures of the same runs follow. With mismatch, a different set of draws than before the array was drawn, the output common-mode error at release reaches -23.2 mV in one sample against the plan's 10 mV (failure notes, section 17).
+Further figures of the same runs follow. The output common mode at release is now within 0.14 mV of vcmo at every corner and within 2.98 mV on the four mismatch samples (it reached -23.2 mV on a sample before). While the switched-capacitor sensing runs, the outputs rest a few millivolts above vcmo, up to 3.93 mV at ff_hot against the plan's 3 mV (failure notes, section 30).
 
 | Figure | Plan | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Mean supply power of the tone run (uW) | 150 | 51.1 to 7.86 ms | 44.4 | 57.5 to 1.16 ms |
-| Output common-mode error at release, worst OTA (mV) | 10 | -7.2 (samples -15.5, -23.2, -21.1, -6.9) | -4.7 | -9.6 |
-| First OTA's input common mode, tone run (mV) | vcmi 277, 300, 252 | 272 to 7.86 ms | 293 | 250 to 1.16 ms |
-| Summing-node common mode against vcmi, 1 ms after release (mV) | printed | stops | stops | 8.0 |
-| Newton iterations per clock period (tone, startup, supply_ripple) | 600 | samples 1,195 to 1,246 | tone 1,411, ripple 1,324 | startup 1,148, ripple 1,326 |
+| Output common-mode error at release, worst OTA (mV) | 10 | -0.026 (samples 2.97, 1.39, 2.00, 2.64) | -0.053 | -0.141 |
+| Output common-mode error over the last eight clock periods of supply_ripple, worst OTA (mV) | 3 | 2.87 (samples 5.06, 4.36, 1.24, 3.80, the first three before their stops) | 2.14 | 3.93 |
+| Newton iterations per clock period (supply_ripple) | 600 | 1,223 (sample 4: 1,183) | 1,423 | 1,333 |
+| Mean supply power, 2 ms scratch tone run (uW) | 150 | 50.8 | | 57.8 |
 
 The block figures below come from the block benches at each corner (`signoff sim`, 2026-12-20, after the mends of failure notes section 20; the OTA and switch rows from the `signoff sim` runs of ota_loop and sw_block on 2026-12-21 with the common-mode feedback and switches of failure notes sections 28 and 30), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
 
@@ -140,7 +139,7 @@ Every block bench and the startup bench were run once, outside CI, at the crossi
 | Startup: output common mode within 20 mV (ms) | stops at 67 us | 0.12 | stops at 81 us | 0.12 | 5 |
 | Output common-mode error at release, worst OTA (mV) | | -10.4 | | -6.2 | 10 (plan; missed) |
 
-The first record also found the OTA bench reading a common-mode margin of 0 at ss_cold_hv, the comparator bench stopping at ss_cold_hv and the anti-alias attenuation 0.04 dB short at ss_passive_bcs; the benches and the anti-alias capacitors were mended (failure notes, section 20). vcmi, the smoothing pole and the release error stay listed in `signoff/pending`, and the two startup stops are those of section 5.
+The first record also found the OTA bench reading a common-mode margin of 0 at ss_cold_hv, the comparator bench stopping at ss_cold_hv and the anti-alias attenuation 0.04 dB short at ss_passive_bcs; the benches and the anti-alias capacitors were mended (failure notes, section 20). vcmi, the smoothing pole and the release error stay listed in `signoff/pending`, and the two startup stops are those of section 5. The record was made with the earlier array, switches and common-mode feedback, and the sw bench has since changed how it reads charge and leakage (failure notes, section 28); it has not been rerun.
 
 ## 5 Set-up and use
 
@@ -188,6 +187,19 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 
 ## 7 Run time
 
-The plan budgets 600 Newton iterations per clock period on the whole channel. The channel benches read 1,150 to 1,490 at every corner, on the kit's models where a run completes and on the stand-in, about twice the budget; the clock generator alone reads 1,365 to 1,604 on its own bench (failure notes, sections 13 and 16). Each transient bench's time limit is set from that rate: 60 minutes for tone, 45 for supply_ripple and 30 for startup. The longest run, tone at ss_cold, completes in about 28 minutes on a quiet machine.
+The plan budgets 600 Newton iterations per clock period on the whole channel. The channel benches read 1,183 to 1,423 on the supply_ripple runs of this release, about twice the budget; the clock generator alone reads 1,365 to 1,604 on its own bench (failure notes, sections 13 and 16). Each transient bench's time limit is set from that rate: 75 minutes for tone, whose command also characterises the model, 45 for supply_ripple and 30 for startup.
 
-`.ci/run` on a clean clone of this release took 2,225 s on 8 cores with nothing else running: the 174 tests 58 s, `signoff run signoff/cap_array.toml` about 30 s, and `signoff run signoff/squelch.toml` the rest, of which the specification rows took 1,825 s and the three planted faults 318 s (an earlier clean-clone run of the same benches, beside other work, took 2,769 s). The model bench takes 211 to 245 s at one corner, most of it the characterisation of the OTAs over 20 mismatch seeds and of the comparator; model_match at ss_cold takes about 19 minutes, its transistor run being the tone bench's deck for 15.5 ms; the decoder's flow takes 380 to 440 s on two threads. The previous release's build and `signoff run` under `taskset -c 0,1` took 3,843 s on 2 cores; runs that stop end early, and a channel whose every run completed would add about 80 minutes of simulation, which puts the 2-core time near CI's two-hour limit. The benches of `make record-dense` cost about twice the iterations and stay out of CI for that reason. This release was not timed on 2 cores, and on 8 cores it runs past CI's 30-minute aim by 7 to 16 minutes, most of it the transistor runs of model_match and the tone bench and the model fault's model benches at three corners.
+`.ci/run` prints its own CPU time, the user and system time of every child, as its last line. On a clean clone of this release it took 2,770 s on 8 cores with nothing else running and printed 14,316 s (238.6 CPU minutes), over the 210 CPU minutes that keep a 2-core machine inside CI's two hours: at CPU time over two, a 2-core run would take about 119 minutes. It was not timed on 2 cores, where each Newton iteration costs less than with eight runs sharing the memory. Of the 2,770 s, the tests took 86 s, `signoff run signoff/cap_array.toml` about 40 s, the specification rows of `signoff/squelch.toml` 1,971 s and its three planted faults 676 s.
+
+The runs below cost most of it, each on one core for the time given (wall time of each run in that CI run).
+
+| Run | Time (s) | Note |
+|---|---|---|
+| supply_ripple at tt, ss_cold, ff_hot | 1,219, 1,516, 1,244 | all three complete now; at tt the earlier release stopped at 12.09 ms |
+| supply_ripple, four mismatch samples at tt | 724, 668, 147, 1,106 | samples 1 to 3 stop at 8.99, 8.12 and 1.05 ms |
+| tone at tt, ss_cold, ff_hot, with the model's characterisation | 1,517, 719, 1,416 | stops at 17.63, 5.95 and 15.15 ms, against 7.86 ms, none and 1.16 ms before |
+| model at tt, ss_cold, ff_hot | 270, 277, 430 | characterisation of the OTAs over 20 seeds |
+| decoder flow, 2 threads | 524 | |
+| planted faults (ota_loop, model and decoder benches again) | 676 | |
+
+The changes of this release moved the cost as follows. model_match no longer runs the tone deck a second time for 15.5 ms at each corner (1,137 s at ss_cold in the earlier release); the tone bench's comparison characterises the model with two seeds and the nominal OTA, about 100 s a corner. The NMOS switches cut the iterations per clock period of a 2 ms tone run at tt from 1,284 to 1,275, and the common-mode feedback's three added devices per OTA left it at 1,265 to 1,271. The mirrored array changes no count (supply_ripple at tt 1,229 before and 1,223 after the feedback change). The rest comes from stop instants that moved: the tone runs at tt and ff_hot now run 10 and 14 ms further before they stop, and every nominal supply_ripple run completes. The CPU time stands in `signoff/pending` as the project's own row.

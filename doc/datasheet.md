@@ -52,36 +52,36 @@ The benches drive the channel through 10 kOhm on each input, with 20 ns clock ed
 
 ## 4 Specification
 
-The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). Every figure comes from the `signoff run signoff/squelch.toml` of `.ci/run` on a clean clone on 2026-12-20; the `signoff sim` runs of benches model, model_match, decoder and flow made before it on the same day printed the same figures.
+The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). Every figure comes from `signoff run signoff/squelch.toml` on 2026-12-21, with the mirrored array, the NMOS switches at vcmi and the common-mode feedback with gain in its error stage, and the `.ci/run` of that commit (c742115) on a clean clone printed the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | From |
 |---|---|---|---|---|---|---|
-| function_tt, period error 10 to 25 ms (%) | at most 5 | stops at 7.86 ms | | | none | extracted array |
-| function, period error 10 to 25 ms (%) | at most 5 | stops at 7.86 ms | 0.99 | stops at 1.16 ms | 4.01 where measured | extracted array |
-| power (uW) | at most 150 at tt | stops at 7.86 ms | | | none | extracted array |
-| stability_dm, phase margin (deg) | at least 60 | 79.8 | 80.3 | 78.9 | 18.9 | schematic OTA with its loads |
-| stability_cm, phase margin (deg) | at least 45 | 58.9 | 58.3 | 59.8 | 13.3 | schematic OTA with its loads |
-| startup (ms) | at most 5 | stops at 58 us | stops at 72 us | 0.12 | 4.88 where measured | extracted array |
-| psrr (dB) | at least 40 | stops at 12.09 ms | 70.4 | 46.2 | 6.2 where measured | extracted array |
-| psrr_mismatch, four samples at tt (dB) | at least 40 | 64.1, 52.9, stops, 70.1 | | | 12.9 where measured | extracted array |
-| psrr_stretch (dB, gates nothing) | at least 55 at tt | stops at 12.09 ms | | | none | extracted array |
-| flatness, 67.0 to 254.1 Hz (dB) | at most 1.0 | 0.551 | 0.558 | 0.566 | 0.434 | model |
-| attenuation_300, 150 Hz over 300 Hz (dB) | at least 30 | 33.52 | 33.54 | 33.54 | 3.52 | model |
-| tone_edges, period error 60 to 200 ms (%) | at most 5 | 0.617 | 0.356 | 0.483 | 4.38 | model |
-| psrr_model (dB) | at least 40 | 62.7 | 55.6 | 59.3 | 15.6 | model |
+| function_tt, period error 10 to 25 ms (%) | at most 5 | stops at 17.63 ms | | | none | extracted array |
+| function, period error 10 to 25 ms (%) | at most 5 | stops at 17.63 ms | stops at 5.95 ms | stops at 15.15 ms | none | extracted array |
+| power (uW) | at most 150 at tt | stops at 17.63 ms | | | none | extracted array |
+| stability_dm, phase margin (deg) | at least 60 | 79.8 | 80.3 | 79.0 | 19.0 | schematic OTA with its loads |
+| stability_cm, phase margin (deg) | at least 45 | 62.3 | 62.0 | 63.3 | 17.0 | schematic OTA with its loads |
+| startup (ms) | at most 5 | stops at 52.8 us | stops at 67.1 us | stops at 42.2 us | none | extracted array |
+| psrr (dB) | at least 40 | 89.06 | 88.68 | 86.16 | 46.16 | extracted array |
+| psrr_mismatch, four samples at tt (dB) | at least 40 | stops, stops, stops, 58.7 | | | 18.7 where measured | extracted array |
+| psrr_stretch (dB, gates nothing) | at least 55 at tt | 89.06 | | | 34.06 | extracted array |
+| flatness, 67.0 to 254.1 Hz (dB) | at most 1.0 | 0.551 | 0.558 | 0.564 | 0.436 | model |
+| attenuation_300, 150 Hz over 300 Hz (dB) | at least 30 | 33.63 | 33.64 | 33.67 | 3.63 | model |
+| tone_edges, period error 60 to 200 ms (%) | at most 5 | 0.603 | 0.358 | 0.486 | 4.40 | model |
+| psrr_model (dB) | at least 40 | 62.7 | 57.2 | 60.8 | 17.2 | model |
 | tones_named (of 50) | at least 48 | 50 | 50 | 50 | 2 | model and decoder |
 | false_opens (tones) | at most 0 | 0 | 0 | 0 | 0 | model and decoder |
-| model_match, edge error (us) | at most 100 | stops at 7.86 ms | 6.0 | stops at 1.16 ms | 94.0 where measured | extracted array and model |
+| model_match, edge error (us) | at most 100 | stops at 17.63 ms | stops at 5.95 ms | stops at 15.15 ms | none | tone bench's transistor run and model |
 | decoder_bench (failures) | at most 0 | 0 | | | 0 | decoder around the model at tt |
 | decoder_reset (unknown output bits) | at most 0 | 0 | | | 0 | decoder in Icarus |
 | flow_setup, worst slack (ns) | at least 0 | 9.71 (slow) | | | 9.71 | routed decoder, slow and fast |
 | flow_hold, worst slack (ns) | at least 0 | 0.112 (fast) | | | 0.112 | routed decoder, slow and fast |
 | flow_violations | at most 0 | 0 | | | 0 | routed decoder |
-| array_flatness (dB, signoff/cap_array.toml) | at most 1.0 | 0.511 | 0.511 | 0.512 | 0.488 | extracted array, ideal OTAs |
+| array_flatness (dB, signoff/cap_array.toml) | at most 1.0 | 0.503 | 0.504 | 0.503 | 0.496 | extracted array, ideal OTAs |
 
-The rows that stop stand in `signoff/pending` under 'tool:' with their recorded figures. On the kit's models with 0.5 us steps and densely listed clock edges (`make record-dense`, not signed off), tone at tt reads 1.12 % and 51.1 uW, supply_ripple reads 69.7, 67.8 and 49.7 dB at tt, ss_cold and ff_hot and 52.1 to 66.7 dB over the four samples, startup reads 0.12 ms at tt and ff_hot, and model_match on those records reads 11.3 us at tt and 7.5 us at ss_cold (`make record-match`).
+The rows that stop stand in `signoff/pending` under 'tool:' with their recorded figures. The tone run at tt stops after the first 15.5 ms that model_match judges, and the same comparison on its record reads 5.7 us, but the tone bench fails as a whole. The records of `make record-dense` and `make standin` were made with the earlier design.
 
-The model's supply rejection counts each OTA's own coupling, the worst of 20 mismatch seeds with the sign that adds at the output. The transistor figure at ff_hot is lower than the model's, because the drawn array couples the two halves of the ladder unequally by up to 24 fF, a path that the model does not hold (failure notes, section 24). The plot below gives both at each corner.
+The model's supply rejection counts each OTA's own coupling, the worst of 20 mismatch seeds with the sign that adds at the output, so it lies below the nominal transistor figure, which holds no mismatch. With the array's wiring mirrored between the halves the nominal transistor runs read 86 to 89 dB, against 46.2 dB at ff_hot with the earlier drawing. The plot below was made by `make plot-psrr` with the earlier design and has not been redrawn.
 
 ![Supply rejection at each corner](psrr.png)
 
@@ -95,8 +95,10 @@ The model's parameters at each corner come from the block simulations that the m
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA DC gain, lowest of 5 positions and 20 seeds (dB) | 70.1 | 73.2 | 66.1 |
-| OTA supply coupling referred to the input, largest of 5 positions and 20 seeds (dB) | -83.4 | -74.9 | -80.2 |
+| OTA DC gain, lowest of 5 positions and 20 seeds (dB) | 70.6 | 73.7 | 66.6 |
+| OTA supply coupling referred to the input, largest of 5 positions and 20 seeds (dB) | -84.7 | -75.3 | -82.0 |
+| OTA output common-mode error at rest, sense held at the output average, mean and sigma over 5 positions and 20 seeds (mV) | 0.03, 1.72 | 0.02, 1.71 | -0.03, 1.74 |
+| OTA output common-mode error at rest, worst of 5 positions and 20 seeds (mV) | 4.95 | 4.92 | 4.92 |
 | Comparator thresholds, rising and falling (mV) | 10.95, -10.88 | 9.32, -9.30 | 12.50, -12.37 |
 | Comparator delay, 10 mV overdrive (us) | 0.41 | 0.38 | 0.39 |
 | Anti-alias poles (Hz) | 1,767 and 2,952 | 1,496 and 2,505 | 2,113 and 3,527 |
@@ -104,7 +106,7 @@ The model's parameters at each corner come from the block simulations that the m
 
 ## 6 Tone run
 
-The model steps at each clock phase. The anti-alias section is integrated exactly for an input that is linear between steps, with the ladder's input capacitor on its output in phase 2. The ladder follows the charge balance of each summing node with the OTA's finite gain and input-referred supply coupling, and the smoothed output is one exponential between steps, so that each comparator edge is placed at its exact threshold crossing plus the comparator's delay. The plot compares the model with the channel on transistors over the model_match run at ss_cold, the corner at which that run completes.
+The model steps at each clock phase. The anti-alias section is integrated exactly for an input that is linear between steps, with the ladder's input capacitor on its output in phase 2. The ladder follows the charge balance of each summing node with the OTA's finite gain and input-referred supply coupling, and the smoothed output is one exponential between steps, so that each comparator edge is placed at its exact threshold crossing plus the comparator's delay. The plot compares the model with the channel on transistors over the model_match run at ss_cold of the earlier design, where that run completed (`make plot-match`); with the present design the tone run at ss_cold stops at 5.95 ms, and the plot has not been redrawn.
 
 ![Tone run, transistors against the model](tone_match.png)
 
@@ -157,20 +159,21 @@ Two parts of that check are left out and stand in `signoff/pending`. The router 
 
 ## 8 Power, area and run times
 
-The tone run at tt stops before its end on the kit's models, so power has no signed-off figure. The dense record reads 51.1 uW at tt, and the signed-off tone run at ss_cold reads 44.4 uW, against the 150 uW limit.
+The tone run at tt stops before its end on the kit's models, so power has no signed-off figure. A 2 ms scratch run of the tone deck with the present design reads 50.8 uW at tt and 57.8 uW at ff_hot, and the dense record of the earlier design 51.1 uW at tt, against the 150 uW limit.
 
 The drawn part of the channel is the capacitor array, 288.7 by 385.0 um (0.111 mm2), shown below as drawn by `layout/cap_array.tcl` (`make plot-layout`). The other cells of the channel are schematics. The routed decoder's core is 176 by 174 um.
 
 ![Capacitor array](cap_array.png)
 
-The figures below are wall times on 8 cores of this machine, each run on one ngspice thread.
+The figures below are wall times in the `.ci/run` of 2026-12-21 on 8 cores of this machine, each run on one ngspice thread beside the others.
 
 | Run | Time |
 |---|---|
-| model bench at one corner (characterisation of the array, OTAs over 20 seeds, comparator and passives, then the model) | 211 to 245 s |
-| model_match at ss_cold (15.5 ms on transistors, then the model) | 1,137 s |
-| decoder bench (characterisation at tt, 50 tones and the interferer alone, reset test) | 168 s |
-| decoder flow, synthesis to routed layout and timing, 2 threads | 379 to 443 s |
-| `.ci/run` on a clean clone: build, 174 tests, both sign-off configurations | 2,225 s |
-| of which the specification rows of `signoff/squelch.toml` | 1,825 s |
-| of which its three planted faults | 318 s |
+| model bench at one corner (characterisation of the array, OTAs over 20 seeds, comparator and passives, then the model) | 270 to 430 s |
+| tone bench at one corner (characterisation, then the transistor run to its stop and the model) | 719 to 1,517 s |
+| supply_ripple at one corner, 15.5 ms | 1,219 to 1,516 s |
+| decoder bench (characterisation at tt, 50 tones and the interferer alone, reset test) | 224 s |
+| decoder flow, synthesis to routed layout and timing, 2 threads | 524 s |
+| `.ci/run` on a clean clone: build, 209 tests, both sign-off configurations | 2,770 s (238.6 CPU minutes) |
+| of which the specification rows of `signoff/squelch.toml` | 1,971 s |
+| of which its three planted faults | 676 s |
