@@ -87,7 +87,7 @@ The model's supply rejection counts each OTA's own coupling, the worst of 20 mis
 
 ## 5 Filter response
 
-The response below is the model's, from the input pins to the ladder output, with the anti-alias section, the capacitances of the extracted array and each OTA's lowest gain of 20 mismatch seeds at each corner. The passband ripple is that of the 0.5 dB prototype plus the anti-alias droop. The plot was made by `make plot-response` with the earlier array and common-mode feedback and has not been redrawn; the rows above give the present figures, which differ by at most 0.01 dB.
+The response below is the model's, from the input pins to the ladder output, with the anti-alias section, the capacitances of the extracted array and each OTA's lowest gain of 20 mismatch seeds at each corner. The passband ripple is that of the 0.5 dB prototype plus the anti-alias droop. The plot was made by `make plot-response` with the earlier array and common-mode feedback and has not been redrawn; the rows above give the present figures, whose flatness differs from the plotted run by at most 0.002 dB and whose attenuation at 300 Hz is 0.10 to 0.13 dB higher.
 
 ![Model response at each corner](response.png)
 
