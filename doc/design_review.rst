@@ -15,8 +15,11 @@ as netlists and decks, with its failing runs reproduced on scratch copies
 (cases H1 to H4). Drawing the capacitor array and running every block at
 the crossed corners added cases A1 to A5 and X1 to X6. A review of the
 channel as built, which read its netlists, decks and records and
-reproduced its runs on scratch copies, added cases T1 to T8, and the plan
-as changed after it was read once more (cases U1 to U5). Each case is listed below with its
+reproduced its runs on scratch copies, found cases T1 to T8, and the plan
+as changed after it was read once more found cases U1 to U5. Of these,
+T1, T2, T4, T8, U1 and U3 to U5 are listed here with the work that covers
+them; T3, T5 to T7 and U2 go with the clock generator and the model's
+offset, which are not built yet. Each case is listed below with its
 severity, the fix or the reason for none, and the test or run that covers
 it. A case marked open is also on the pending list that CI prints.
 

@@ -63,6 +63,11 @@ def inline(path, seen=()):
     return "\n".join(text)
 
 
+def summary(bench, corner, status, lines):
+    figures = ", ".join(f"{FIGURE.match(line).group(1)}={float(FIGURE.match(line).group(2)):.5g}" for line in lines)
+    return f"{bench['name']} {corner['name']} (stand-in, gate current off): {status}; {figures or 'no figures'}"
+
+
 def run(bench, corner, options, init, cells, work):
     folder = work / f"{bench['name']}_{corner['name']}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -93,8 +98,7 @@ def run(bench, corner, options, init, cells, work):
         lines += [line for line in post.stdout.splitlines() if FIGURE.match(line)]
         if post.returncode:
             status += f", post failed: {post.stderr.strip().splitlines()[-1:]}"
-    figures = ", ".join(f"{FIGURE.match(line).group(1)}={float(FIGURE.match(line).group(2)):.5g}" for line in lines)
-    return f"{bench['name']} {corner['name']} (stand-in, gate current off): {status}; {figures or 'no figures'}"
+    return summary(bench, corner, status, lines)
 
 
 # A command bench (tone) gets the scratch models through the same variables
@@ -117,8 +121,7 @@ def run_command(bench, corner, options, cells, folder):
         status = f"failed: {done.stderr.strip().splitlines()[-1:]}"
     else:
         status = "exit 0"
-    figures = ", ".join(f"{FIGURE.match(line).group(1)}={float(FIGURE.match(line).group(2)):.5g}" for line in lines)
-    return f"{bench['name']} {corner['name']} (stand-in, gate current off): {status}; {figures or 'no figures'}"
+    return summary(bench, corner, status, lines)
 
 
 def main(argv=None):

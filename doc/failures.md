@@ -183,3 +183,7 @@ Share capacitors of 0.8 pF, a third attempt in a scratch netlist, read +2.4 to +
 ## 31 Stop instants with the drawn core's changes
 
 With the mirrored array, the NMOS switches and the new common-mode feedback, the stops of section 5 moved again (signoff run of 2026-12-21). Every nominal supply_ripple run now completes (89.06, 88.68 and 86.16 dB at tt, ss_cold and ff_hot), but the tone runs stop at 17.63 ms (tt), 5.95 ms (ss_cold, which completed before) and 15.15 ms (ff_hot), the startup runs in the supply ramp at 52.8, 67.1 and 42.2 us, and three of the four mismatch samples of supply_ripple at 8.99, 8.12 and 1.05 ms. A scratch startup run at ff_hot with the earlier common-mode feedback and the present array and switches completed (0.123 ms), so the new feedback moved that stop into the ramp, as any netlist change can. On the stopped tone record at tt, whose first 15.5 ms are complete, the model comparison reads 5.7 us, but the tone command fails as a whole and the rows stay pending under 'tool:'.
+
+## 32 CPU time of CI
+
+The `.ci/run` of this release printed 238.6 CPU minutes on 8 cores, against the 210 that keep a 2-core machine inside CI's two hours. Taking model_match from the tone run removed a second transistor run at every corner, but the drawn core's changes moved the stops of section 31 so that every nominal supply_ripple run now completes and the tone runs at tt and ff_hot run 10 and 14 ms further. The transient benches keep their locked lengths, and the channel costs 1,183 to 1,423 Newton iterations per clock period against the plan's 600; the clock generator's edge cascade, about half of that count, is the next place to cut. Eight runs sharing the machine also raise the cost of each iteration above what a 2-core machine sees, but no 2-core run was timed.
