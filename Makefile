@@ -72,6 +72,13 @@ build/ladder/ratios.json: scripts/ladder_ratios.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The first target to run: the channel model and the decoder at tt, each
+# bench characterising its blocks from the kit's transistors first.
+.PHONY: model
+
+model: all
+	signoff sim $(CONFIG) model decoder --corner tt --out build/model
+
 tone: all
 	signoff sim $(CONFIG) tone --corner tt
 
@@ -231,13 +238,17 @@ plot-tone:
 # supply_ripple records of make record-dense.
 PLOT_SIM = signoff sim $(CONFIG) $$bench --corner $$corner --out build/plot/$$bench.$$corner > build/plot/$$bench.$$corner.txt
 
+# The response and rejection plots sweep the model built from each corner's
+# model bench run, and name that run by date and tree.
+PLOT_MODEL = $(foreach c,tt ss_cold ff_hot,$(c)=build/plot/model.$(c)/spec/model/$(c))
+PLOT_RUN   = $$(date +%F), tree $$(git describe --always --dirty)
+
 plot-response: all
-	rm -rf build/plot/model.*
+	rm -rf build/plot/model.* build/plot/response
 	@mkdir -p build/plot
 	bench=model; for corner in tt ss_cold ff_hot; do $(PLOT_SIM); done
-	$(PYTHON) scripts/plot_response.py $(foreach c,tt ss_cold ff_hot,$(c)=build/plot/model.$(c)/spec/model/$(c)/response.txt) \
-	  --out doc/response.png \
-	  --title "channel model with the extracted array, parameters at each corner (signoff sim of bench model, make plot-response)"
+	$(PYTHON) scripts/plot_response.py $(PLOT_MODEL) --work build/plot/response --out doc/response.png \
+	  --title "$$(printf 'channel model with the extracted array, parameters at each corner\n(signoff sim of bench model, make plot-response, %s)' "$(PLOT_RUN)")"
 
 plot-match: all
 	rm -rf build/plot/tone.ss_cold
@@ -246,17 +257,19 @@ plot-match: all
 	$(PYTHON) scripts/plot_match.py build/plot/tone.ss_cold/spec/tone/ss_cold --out doc/tone_match.png \
 	  --title "$$(printf 'tone at ss_cold, first 15 ms, extracted array against the model\n(signoff sim of bench tone, make plot-match)')"
 
+# The transistor points are the supply_ripple figures of the signed-off run.
 plot-psrr: plot-response
-	@test -f build/record/dense/supply_ripple.tt/spec/values.csv || { echo "no supply_ripple records: run make record-dense"; exit 1; }
-	$(PYTHON) scripts/plot_psrr.py \
-	  "transistors, make record-dense=psrr=$$(ls build/record/dense/supply_ripple.*/spec/values.csv | paste -sd,)" \
-	  "transistors, mismatch samples, make record-dense=psrr_mismatch=build/record/dense/supply_ripple.tt/spec/values.csv" \
-	  "model, worst OTA coupling of 20 seeds=psrr_model=$$(ls build/plot/model.*/spec/values.csv | paste -sd,)" \
-	  --out doc/psrr.png --title "supply rejection at 201.6 Hz (make record-dense; signoff sim of bench model)"
+	rm -rf build/plot/psrr
+	$(PYTHON) scripts/plot_psrr.py $(PLOT_MODEL) --work build/plot/psrr --out doc/psrr.png \
+	  --point "tt=89.06" --point "ss_cold=88.68" --point "ff_hot=86.16" --point "tt, mismatch sample 4=58.72" \
+	  --points-run "supply_ripple, signoff run of 2026-12-21" \
+	  --title "$$(printf 'supply rejection of the channel model, parameters at each corner\n(signoff sim of bench model, make plot-psrr, %s)' "$(PLOT_RUN)")"
 
+# Two runs at a time (REPRO_JOBS); the channel runs take several minutes each.
 repro-stop: nogate-models
 	@mkdir -p doc/records
-	{ echo "Written by make repro-stop: benches/repro/reset.sp (trap, rst_n released at 0.5 ms) and benches/repro/edge.sp (gear, 1.3 ms) at tt."; \
+	{ echo "Written by make repro-stop: benches/repro/comparator.sp (the comparator bench's threshold run, 0.5 us steps) at ss, -20 C, 1.32 V, and benches/repro/reset.sp (trap, rst_n released at 0.5 ms, present and first-cut reset) and benches/repro/edge.sp (gear, 1.3 ms) at tt, each on the kit's models and with the gate current off."; \
+	  echo "Tree: commit $$(git rev-parse --short HEAD), uncommitted changes in xschem/ and spice/: $$(git status --porcelain -- xschem spice | awk '{print $$2}' | paste -sd' ' | sed 's/^$$/none/')."; \
 	  scripts/repro_stop.sh; } > doc/records/repro_stop.txt 2>&1 || true
 	@cat doc/records/repro_stop.txt
 

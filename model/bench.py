@@ -49,6 +49,12 @@ SETTLE_S        = 0.15
 FIT_S           = 0.1
 LEVEL_VRMS      = 0.1
 
+# least tone level: a lost edge doubles an interval and an extra one leaves
+# one of half a period or less, so every interval within half a period of
+# the tone's means that every edge is kept
+EDGES_KEPT_PCT  = 50.0
+LEVEL_STEP_VRMS = 0.1e-3
+
 
 # ----------------------------------------------------------------------------
 # Parameters of the model from the characterisation
@@ -111,6 +117,7 @@ def model_parameters(found):
             raise MeasureError(f"parameters: no OTA at {position}")
         values[f"GAIN_{position}"] = worst_gain(ota[position], position)
         values[f"COUPLING_{position}"] = worst_coupling(ota[position], position)
+        values[f"OFFSET_{position}"] = 0.0
 
     values["R_SOURCE"] = SOURCE_OHM
     for key, name in (("r1_ohm", "AA_R1"), ("c1_f", "AA_C1"), ("r2_ohm", "AA_R2"), ("c2_f", "AA_C2")):
@@ -133,6 +140,81 @@ def with_couplings(values, signs):
     chosen = dict(values)
     for position, sign in zip(POSITIONS, signs):
         chosen[f"COUPLING_{position}"] = sign * values[f"COUPLING_{position}"]
+    return chosen
+
+
+# ----------------------------------------------------------------------------
+# OTA offsets referred to the comparator
+# ----------------------------------------------------------------------------
+# At DC the summing nodes rest at the OTAs' offsets e, and in every period
+# each switched capacitor's top plate moves by e. The charge balance of a
+# node in steady state is therefore
+#     sum of sign * C * source = -(sum of C) * e
+# over its switched capacitors, CIN's source being the input (zero here).
+# The coupling capacitors carry no charge at DC. The five rows solved for V5
+# give each offset's gain to the comparator.
+
+def offset_gains(capacitors):
+    """DC gain from each OTA's input offset to the ladder output V5."""
+    index = {node: number for number, node in enumerate(ladder_ratios.NODES)}
+    rows = np.zeros((len(index), len(index)))
+    switched = np.zeros(len(index))
+    for name, into, source, kind, sign, _ in ladder_ratios.branches():
+        if kind == "coupling":
+            continue
+        if name not in capacitors:
+            raise MeasureError(f"offset gains: no capacitor {name}")
+        value = _number(capacitors[name], name)
+        switched[index[into]] += value
+        if source != "IN":
+            rows[index[into], index[source]] += sign * value
+    try:
+        transfer = -np.linalg.solve(rows, np.diag(switched))
+    except np.linalg.LinAlgError:
+        raise MeasureError("offset gains: the ladder's DC equations are singular") from None
+    return {node: float(transfer[index["V5"], index[node]]) for node in POSITIONS}
+
+
+def seed_offsets(table, position):
+    values = table.get(position, {}).get("offset")
+    if not values:
+        raise MeasureError(f"ota {position}: no input offsets")
+    return [_number(value, f"ota {position} offset") for value in values]
+
+
+def comparator_offsets(table, gains):
+    """Each seed's offset at the comparator, the sum over positions of the
+    OTA's input offset times its gain to V5."""
+    offsets = {position: seed_offsets(table, position) for position in POSITIONS}
+    counts = {len(values) for values in offsets.values()}
+    if len(counts) != 1:
+        raise MeasureError("ota offsets: unequal numbers of seeds at the positions")
+    for position in POSITIONS:
+        if position not in gains:
+            raise MeasureError(f"offset gains: none at {position}")
+    return [sum(_number(gains[position], f"offset gain {position}") * offsets[position][seed]
+                for position in POSITIONS)
+            for seed in range(counts.pop())]
+
+
+def worst_offset(found):
+    """The seed whose comparator-referred offset is largest in magnitude:
+    that offset and the OTA offsets that give it."""
+    try:
+        table = found["ota"]
+        capacitors = found["capacitors_f"]
+    except (KeyError, TypeError) as error:
+        raise MeasureError(f"parameters: no {error}") from None
+    offsets = comparator_offsets(table, offset_gains(capacitors))
+    seed = max(range(len(offsets)), key=lambda number: abs(offsets[number]))
+    return offsets[seed], {position: seed_offsets(table, position)[seed] for position in POSITIONS}
+
+
+def with_offsets(values, offsets, sign):
+    """The same parameters with each OTA's offset, times sign (+1 or -1)."""
+    chosen = dict(values)
+    for position in POSITIONS:
+        chosen[f"OFFSET_{position}"] = sign * offsets[position]
     return chosen
 
 
@@ -231,13 +313,44 @@ def response(binary, folder, points):
     return gains
 
 
-def tone_error(binary, folder):
+def tone_error(binary, folder, tone_hz=TONE_HZ, tone_vrms=TONE_VRMS, name="tone.dat"):
     start, stop = (RELEASE_S + t for t in EDGE_WINDOW_S)
-    record = simulate(binary, folder, "tone.dat", tone_hz=TONE_HZ, tone_vrms=TONE_VRMS,
+    record = simulate(binary, folder, name, tone_hz=tone_hz, tone_vrms=tone_vrms,
                       interferer_hz=INTERFERER_HZ, interferer_vrms=INTERFERER_VRMS,
                       release_s=RELEASE_S, stop_s=stop + 1e-3)
     found = edge_measure.edges_in_record(record, "tone", "vdd", start, stop)
-    return edge_measure.period_error_pct(found, TONE_HZ, start, stop), len(found)
+    return edge_measure.period_error_pct(found, tone_hz, start, stop), len(found)
+
+
+def least_level(keeps, high, step=LEVEL_STEP_VRMS):
+    """Least level, within step, at which keeps(level) holds, by bisection
+    below high, which must hold."""
+    if not keeps(high):
+        raise MeasureError(f"edges are lost already at {high * 1e3:.4g} mVrms")
+    low = 0.0
+    while high - low > step:
+        middle = (low + high) / 2
+        if keeps(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def least_tone(binary, folder, tone_hz):
+    """Least tone level, with the interferer, that keeps every comparator edge."""
+    return least_level(lambda level: tone_error(binary, folder, tone_hz, level,
+                                                "least_tone.dat")[0] < EDGES_KEPT_PCT,
+                       TONE_VRMS)
+
+
+def weakest_band_tone(gains):
+    """The band frequency that reaches the ladder output weakest, and so
+    needs the most level to keep its edges."""
+    band = {f: g for f, g in gains.items() if BAND_HZ[0] - 1e-9 <= f <= BAND_HZ[1] + 1e-9}
+    if not band:
+        raise MeasureError("response has no band points")
+    return min(band, key=band.get)
 
 
 def ladder_modes(values):
@@ -268,11 +381,11 @@ def supply_rejection(values, folder):
     return figures["psrr_db"], signs
 
 
-def tone_decoding(values, folder):
+def tone_decoding(values, folder, name="decoder"):
     """The decoder's printout for every standard tone and the interferer alone."""
-    binary = compile_bench(values, folder, "decoder", [MODEL, DECODER, TONES])
+    binary = compile_bench(values, folder, name, [MODEL, DECODER, TONES])
     text = run_vvp(binary, folder)
-    (Path(folder) / "decoder.log").write_text(text)
+    (Path(folder) / f"{name}.log").write_text(text)
     return text
 
 
@@ -333,33 +446,66 @@ def main(argv=None):
         found = characterise(folder)
     values = model_parameters(found)
 
+    # The worst seed's offsets and their mirror image, a die as likely
+    offset, offsets = worst_offset(found)
+    cases = [(sign * offset, name, with_offsets(values, offsets, sign))
+             for sign, name in ((1, "worst"), (-1, "mirror"))]
+    print(f"offset_mv = {offset * 1e3:.6g}")
+
     if args.decoder:
-        counts, misses = decoder_counts(tone_decoding(values, folder))
-        for line in misses:
-            print(line)
-        print(f"failures = {counts['failures']}")
+        failures = 0
+        for applied, name, chosen in cases:
+            counts, misses = decoder_counts(tone_decoding(chosen, folder, f"decoder_{name}"))
+            for line in misses:
+                print(f"{line} (offset {applied * 1e3:+.2f} mV)")
+            failures += counts["failures"]
+        print(f"failures = {failures}")
         return 0
 
-    binary = compile_bench(values, folder, "channel", [MODEL, CHANNEL])
-    gains = response(binary, folder, response_points())
+    binaries = {name: compile_bench(chosen, folder, f"channel_{name}", [MODEL, CHANNEL])
+                for _, name, chosen in cases}
+
+    # The response is fitted with a DC term, so it is the same for either
+    # sign of the offset and runs once, with the seed's own.
+    gains = response(binaries["worst"], folder, response_points())
     flatness, attenuation = flatness_and_attenuation(gains)
     with open(folder / "response.txt", "w") as handle:
         for freq, gain in sorted(gains.items()):
             handle.write(f"{freq:.4f} {gain:.6f}\n")
-    error, count = tone_error(binary, folder)
-    psrr, signs = supply_rejection(values, folder)
-    counts, misses = decoder_counts(tone_decoding(values, folder))
+    weakest = weakest_band_tone(gains)
 
+    # Edges, least tone level and decoding with each sign
+    runs = []
+    for applied, name, chosen in cases:
+        binary = binaries[name]
+        error, count = tone_error(binary, folder, name=f"tone_{name}.dat")
+        level = least_tone(binary, folder, weakest)
+        counts, misses = decoder_counts(tone_decoding(chosen, folder, f"decoder_{name}"))
+        runs.append({"offset": applied, "error": error, "edges": count, "level": level,
+                     "counts": counts, "misses": misses})
+        print(f"offset {applied * 1e3:+.3f} mV: period error {error:.4g} %, {count} edges, "
+              f"least tone {level * 1e3:.4g} mVrms at {weakest:.1f} Hz, "
+              f"{counts['tones_named']} tones named, {counts['false_opens']} false opens")
+
+    # The supply rejection runs keep no offset. Its step at release left
+    # 0.13 to 0.17 dB of residue in the ripple fit at tt, which belongs to
+    # the fit and not to the supply path.
+    psrr, signs = supply_rejection(values, folder)
+
+    edges = max(runs, key=lambda run: run["error"])
     print(f"flatness_db = {flatness:.6g}")
     print(f"attenuation_300_db = {attenuation:.6g}")
-    print(f"tone_period_error_pct = {error:.6g}")
-    print(f"tone_edges = {count}")
+    print(f"tone_period_error_pct = {edges['error']:.6g}")
+    print(f"tone_edges = {edges['edges']}")
+    print(f"least_tone_mvrms = {max(run['level'] for run in runs) * 1e3:.6g}")
+    print(f"least_tone_hz = {weakest:.6g}")
     print(f"psrr_db = {psrr:.6g}")
     print("coupling signs, V1 to V5: " + " ".join(f"{s:+d}" for s in signs))
-    for line in misses:
-        print(line)
-    print(f"tones_named = {counts['tones_named']}")
-    print(f"false_opens = {counts['false_opens']}")
+    for run in runs:
+        for line in run["misses"]:
+            print(f"{line} (offset {run['offset'] * 1e3:+.2f} mV)")
+    print(f"tones_named = {min(run['counts']['tones_named'] for run in runs)}")
+    print(f"false_opens = {max(run['counts']['false_opens'] for run in runs)}")
     return 0
 
 

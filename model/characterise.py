@@ -175,15 +175,33 @@ def characterise_capacitors(header, netlist, folder):
 # The deck prints out = v(ap) - v(an) and in = v(inp) - v(inn) of every
 # position: with the differential drive at 1 Hz (dc_) and at the ripple
 # frequency (drive_), then with 1 V on vdd (supply_). Before them it prints
-# the output common mode at rest less vcmo (cm_error_), in volts.
+# the output common mode at rest less vcmo (cm_error_), in volts, and it
+# writes its operating point to a file of its own.
 
 RUNS = ("dc", "drive", "supply")
+OP_NODES = ("ap", "an", "inp", "inn")
 
 
 def ota_names():
     return [f"{run}_{side}_{position.lower()}"
             for position in POSITIONS for run in RUNS for side in ("out", "in")] + \
            [f"cm_error_{position.lower()}" for position in POSITIONS]
+
+
+def operating_point_names():
+    return [f"xs{position.lower()}.{node}" for position in POSITIONS for node in OP_NODES]
+
+
+def input_offset(printed, operating_point, position):
+    """Input offset in out = gain*(in + offset). The stage's fixtures close
+    the OTA in unity feedback at DC, so the operating point holds the offset
+    across its input; the gain is the 1 Hz gain with its sign."""
+    key = position.lower()
+    gain = (complex(printed[f"dc_out_{key}"]) / complex(printed[f"dc_in_{key}"])).real
+    if gain == 0:
+        raise MeasureError(f"{position}: no gain at 1 Hz")
+    node = {name: real_value(operating_point, f"xs{key}.{name}") for name in OP_NODES}
+    return (node["ap"] - node["an"]) / gain - (node["inp"] - node["inn"])
 
 
 def coupling(drive_out, drive_in, supply_out, supply_in):
@@ -196,7 +214,7 @@ def coupling(drive_out, drive_in, supply_out, supply_in):
     return supply_out / gain - supply_in
 
 
-def ota_figures(printed):
+def ota_figures(printed, operating_point):
     found = {}
     for position in POSITIONS:
         value = {f"{run}_{side}": complex(printed[f"{run}_{side}_{position.lower()}"])
@@ -210,7 +228,8 @@ def ota_figures(printed):
                      value["supply_out"], value["supply_in"])
         cm_error = real_value(printed, f"cm_error_{position.lower()}")
         found[position] = {"gain": gain, "coupling_re": c.real, "coupling_im": c.imag,
-                           "cm_error": cm_error}
+                           "cm_error": cm_error,
+                           "offset": input_offset(printed, operating_point, position)}
     return found
 
 
@@ -232,8 +251,14 @@ def run_ota(folder, name, header, netlist, template, nodeset=None):
     body = template.replace(OPERATING_POINT, f"{name}.op")
     includes = [header, netlist, STAGE] + ([nodeset] if nodeset else [])
     deck = write_deck(folder, name, "ota positions", body, includes)
+
+    # an operating point left by an earlier run must not pass for this one's
+    operating_point = Path(folder) / f"{name}.op"
+    operating_point.unlink(missing_ok=True)
     printed = read_printout(ngspice.run(deck), ota_names(), deck.with_suffix(".log").name)
-    return ota_figures(printed)
+    node_voltages = read_printout(read_text(operating_point, "operating point"),
+                                  operating_point_names(), operating_point.name)
+    return ota_figures(printed, node_voltages)
 
 
 def spread_check(seeded):
@@ -245,19 +270,32 @@ def spread_check(seeded):
                                "so mismatch did not act")
 
 
+def operating_point_deck(template, name):
+    """The template's circuit with its operating point alone, printed to name.op."""
+    circuit, found, _ = template.partition("\n.control\n")
+    if not found:
+        raise MeasureError("deck template has no .control block")
+    return circuit + f"\n.control\nop\nprint all > {name}.op\n.endc\n\n.end\n"
+
+
 def characterise_ota(header, netlist, folder, seeds):
     template = read_text(DECKS / "ota_positions.sp", "deck template")
     header_text = read_text(header, "header")
-    nominal = run_ota(folder, "ota_nominal", header, netlist, template)
 
-    # A mismatched run starts Newton from the nominal operating point and
-    # may take 500 iterations to leave it. From zero, or within the default
-    # 100, it fell back to gmin or source stepping and took up to fifteen
-    # times as long, with the same figures.
+    # Every run starts Newton from the nominal operating point, found once,
+    # and may take 500 iterations to leave it. From zero, or within the
+    # default 100, each of a deck's four analyses fell back to gmin or
+    # source stepping, and a mismatched run took up to fifteen times as long,
+    # with the same figures.
+    start = Path(folder) / "ota_start.op"
+    start.unlink(missing_ok=True)
+    ngspice.run(write_deck(folder, "ota_start", "ota positions, operating point",
+                           operating_point_deck(template, "ota_start"), [header, netlist, STAGE]))
     nodeset = Path(folder) / "ota_nodeset.inc"
     nodeset.write_text(".option itl1=500\n" +
-                       nodeset_text(read_text(Path(folder) / "ota_nominal.op",
-                                              "operating point")))
+                       nodeset_text(read_text(start, "operating point")))
+
+    nominal = run_ota(folder, "ota_nominal", header, netlist, template, nodeset)
 
     seeded = []
     for seed in seeds:
@@ -268,7 +306,7 @@ def characterise_ota(header, netlist, folder, seeds):
     spread_check(seeded)
 
     table = {position: {key: [run[position][key] for run in seeded]
-                        for key in ("gain", "coupling_re", "coupling_im", "cm_error")}
+                        for key in ("gain", "coupling_re", "coupling_im", "cm_error", "offset")}
              for position in POSITIONS}
     return table, nominal
 
@@ -281,6 +319,21 @@ def worst_coupling(table):
     return max(bench.worst_coupling(entry, position) for position, entry in table.items())
 
 
+def spread(values):
+    """Mean and sample sigma."""
+    if len(values) < 2:
+        raise MeasureError("a spread needs at least two values")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
+def offset_spread(table, gains):
+    """Sigma of the OTAs' input offsets over every seed and position, and
+    the comparator-referred offset of each seed."""
+    offsets = [value for position in POSITIONS for value in bench.seed_offsets(table, position)]
+    return spread(offsets)[1], bench.comparator_offsets(table, gains)
+
+
 def cm_error_spread(table):
     """Mean, sample sigma and the largest in magnitude, with its sign, of the
     output common-mode errors of every seed and position."""
@@ -290,10 +343,7 @@ def cm_error_spread(table):
         if not values:
             raise MeasureError(f"ota {position}: no output common-mode errors")
         errors += [bench._number(value, f"ota {position} cm_error") for value in values]
-    if len(errors) < 2:
-        raise MeasureError("a spread needs at least two common-mode errors")
-    mean = sum(errors) / len(errors)
-    sigma = math.sqrt(sum((error - mean) ** 2 for error in errors) / (len(errors) - 1))
+    mean, sigma = spread(errors)
     return mean, sigma, max(errors, key=abs)
 
 
@@ -504,8 +554,12 @@ def main(argv=None):
     comparator = characterise_comparator(header, netlist, folder)
     table, nominal = characterise_ota(header, netlist, folder, seeds)
 
+    gains = bench.offset_gains(capacitors)
+    ota_sigma, at_comparator = offset_spread(table, gains)
+
     parameters = {"corner": corner, "vdd": vdd, "temp": temp,
                   "capacitors_f": capacitors, "ota": table, "ota_nominal": nominal,
+                  "offset_gains": gains, "comparator_offset_v": at_comparator,
                   "comparator": comparator, "aa_filter": aa, "smooth": smooth,
                   "seeds": seeds}
     output = Path(args.json)
@@ -515,21 +569,23 @@ def main(argv=None):
     cm_mean, cm_sigma, cm_worst = cm_error_spread(table)
     cm_nominal = max((entry["cm_error"] for entry in nominal.values()), key=abs)
     figures = {
-        "a0_worst_db":              decibels(worst_gain(table)),
-        "a0_nominal_db":            decibels(min(entry["gain"] for entry in nominal.values())),
-        "coupling_worst_db":        decibels(worst_coupling(table)),
-        "ota_cm_error_nominal_mv":  cm_nominal * 1e3,
-        "ota_cm_error_mean_mv":     cm_mean * 1e3,
-        "ota_cm_error_sigma_mv":    cm_sigma * 1e3,
-        "ota_cm_error_worst_mv":    cm_worst * 1e3,
-        "vth_rise_mv":              comparator["rise_v"] * 1e3,
-        "vth_fall_mv":              comparator["fall_v"] * 1e3,
-        "delay_us":                 max(comparator["delay_rise_s"], comparator["delay_fall_s"]) * 1e6,
-        "aa_pole1_hz":              aa_poles_hz(aa)[0],
-        "aa_pole2_hz":              aa_poles_hz(aa)[1],
-        "aa_check_error_pct":       aa_error * 100,
-        "smooth_pole_hz":           1 / (2 * math.pi * smooth["r_ohm"] * smooth["c_f"]),
-        "smooth_check_error_pct":   smooth_error * 100,
+        "a0_worst_db":                decibels(worst_gain(table)),
+        "a0_nominal_db":              decibels(min(entry["gain"] for entry in nominal.values())),
+        "coupling_worst_db":          decibels(worst_coupling(table)),
+        "ota_cm_error_nominal_mv":    cm_nominal * 1e3,
+        "ota_cm_error_mean_mv":       cm_mean * 1e3,
+        "ota_cm_error_sigma_mv":      cm_sigma * 1e3,
+        "ota_cm_error_worst_mv":      cm_worst * 1e3,
+        "ota_offset_sigma_mv":        ota_sigma * 1e3,
+        "comparator_offset_sigma_mv": spread(at_comparator)[1] * 1e3,
+        "vth_rise_mv":                comparator["rise_v"] * 1e3,
+        "vth_fall_mv":                comparator["fall_v"] * 1e3,
+        "delay_us":                   max(comparator["delay_rise_s"], comparator["delay_fall_s"]) * 1e6,
+        "aa_pole1_hz":                aa_poles_hz(aa)[0],
+        "aa_pole2_hz":                aa_poles_hz(aa)[1],
+        "aa_check_error_pct":         aa_error * 100,
+        "smooth_pole_hz":             1 / (2 * math.pi * smooth["r_ohm"] * smooth["c_f"]),
+        "smooth_check_error_pct":     smooth_error * 100,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -44,8 +44,10 @@ def edge_error(transistor, model):
 # Model parameters of the nominal run
 # ----------------------------------------------------------------------------
 # The transistor run has no mismatch, so the model takes each OTA's nominal
-# gain and coupling, and the characterisation runs the fewest seeds it
-# accepts, which it still checks for mismatch acting.
+# gain and coupling and no offset, and the characterisation runs the fewest
+# seeds it accepts, which it still checks for mismatch acting. A seed's
+# offset here would move every rising edge by hundreds of microseconds, an
+# error of the comparison and not of the channel.
 
 FEWEST_SEEDS = 2
 
@@ -65,6 +67,7 @@ def nominal_parameters(found):
             raise MeasureError(f"parameters: nominal gain at {position} is not positive")
         values[f"GAIN_{position}"] = gain
         values[f"COUPLING_{position}"] = abs(complex(entry["coupling_re"], entry["coupling_im"]))
+        values[f"OFFSET_{position}"] = 0.0
     return values
 
 

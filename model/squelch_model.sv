@@ -15,11 +15,13 @@ module squelch_model #(
     parameter real CC53  = 1.0 * UNIT,     CQ43  = 1.8447 * UNIT, CQ45  = 1.0 * UNIT,
     parameter real CQ54  = 2.7240 * UNIT,  CD5   = 1.0 * UNIT,    CC35  = 3.4650 * UNIT,
 
-    // OTA gain and input-referred supply coupling, V/V
+    // OTA gain and input-referred supply coupling, V/V, and input offset, V
     parameter real GAIN_V1 = 1e4, GAIN_I2 = 1e4, GAIN_V3 = 1e4,
     parameter real GAIN_I4 = 1e4, GAIN_V5 = 1e4,
     parameter real COUPLING_V1 = 0.0, COUPLING_I2 = 0.0, COUPLING_V3 = 0.0,
     parameter real COUPLING_I4 = 0.0, COUPLING_V5 = 0.0,
+    parameter real OFFSET_V1 = 0.0, OFFSET_I2 = 0.0, OFFSET_V3 = 0.0,
+    parameter real OFFSET_I4 = 0.0, OFFSET_V5 = 0.0,
 
     // anti-alias and smoothing sections, differential half circuit
     parameter real R_SOURCE = 10e3,
@@ -117,13 +119,17 @@ module squelch_model #(
     endtask
 
     // ------------------------------------------------------------------------
-    // Summing node of an OTA with finite gain and supply coupling
+    // Summing node of an OTA with finite gain, offset and supply coupling
     // ------------------------------------------------------------------------
-    // The OTA holds its summing node at e - X/A, where e is the supply
-    // coupling referred to its input and X its output.
+    // The OTA holds its summing node at e - X/A, where X is its output and e
+    // its input offset plus its supply coupling, both referred to its input.
+    // Offsets are placed here, at each OTA, rather than lumped at the
+    // comparator. Every switched capacitor of the node then moves C*e per
+    // period, the ladder carries that to V5 through its own DC gains, and the
+    // step at release rings through its modes as it does on a die.
 
-    function automatic real error_of(input real coupling);
-        return coupling * ripple;
+    function automatic real error_of(input real offset, input real coupling);
+        return offset + coupling * ripple;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -139,9 +145,9 @@ module squelch_model #(
                            input real v1_sample);
         real s1, s3, s5, e1, e3, e5, ca5, b1, b3, b5, a11, a33, a55;
 
-        e1 = error_of(COUPLING_V1);
-        e3 = error_of(COUPLING_V3);
-        e5 = error_of(COUPLING_V5);
+        e1 = error_of(OFFSET_V1, COUPLING_V1);
+        e3 = error_of(OFFSET_V3, COUPLING_V3);
+        e5 = error_of(OFFSET_V5, COUPLING_V5);
         s1 = CA_V1 + CC31;
         s3 = CA_V3 + CC13 + CC53;
         s5 = CA_V5 + CC35;
@@ -184,10 +190,10 @@ module squelch_model #(
     // ------------------------------------------------------------------------
 
     task automatic i_node(input logic integrating, input real ca, input real switched,
-                          input real gain, input real coupling, input real joined,
-                          inout real q, output real out);
+                          input real gain, input real offset, input real coupling,
+                          input real joined, inout real q, output real out);
         real e, s;
-        e = error_of(coupling);
+        e = error_of(offset, coupling);
         s = ca + (integrating ? switched : 0.0);
         out = (q + (integrating ? joined : 0.0) - s * e) / (-s / gain - ca);
         q = ca * (e - out / gain) - ca * out;
@@ -278,12 +284,14 @@ module squelch_model #(
         end else if (clocked && clk_last) begin
             // phase 1: V nodes take what was sampled in phase 2, I nodes hold
             v_nodes(1'b1, aa_out, i2, i4, v1);
-            i_node(1'b0, CA_I2, CQ21 + CQ23, GAIN_I2, COUPLING_I2, 0.0, q_i2, i2);
-            i_node(1'b0, CA_I4, CQ43 + CQ45, GAIN_I4, COUPLING_I4, 0.0, q_i4, i4);
+            i_node(1'b0, CA_I2, CQ21 + CQ23, GAIN_I2, OFFSET_I2, COUPLING_I2, 0.0, q_i2, i2);
+            i_node(1'b0, CA_I4, CQ43 + CQ45, GAIN_I4, OFFSET_I4, COUPLING_I4, 0.0, q_i4, i4);
         end else if (clocked) begin
             // phase 2: I nodes take what was sampled in phase 1, V nodes hold
-            i_node(1'b1, CA_I2, CQ21 + CQ23, GAIN_I2, COUPLING_I2, -CQ21 * v1 + CQ23 * v3, q_i2, i2);
-            i_node(1'b1, CA_I4, CQ43 + CQ45, GAIN_I4, COUPLING_I4, -CQ43 * v3 + CQ45 * v5, q_i4, i4);
+            i_node(1'b1, CA_I2, CQ21 + CQ23, GAIN_I2, OFFSET_I2, COUPLING_I2,
+                   -CQ21 * v1 + CQ23 * v3, q_i2, i2);
+            i_node(1'b1, CA_I4, CQ43 + CQ45, GAIN_I4, OFFSET_I4, COUPLING_I4,
+                   -CQ43 * v3 + CQ45 * v5, q_i4, i4);
             v_nodes(1'b0, 0.0, 0.0, 0.0, 0.0);
         end
 

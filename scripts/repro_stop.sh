@@ -1,20 +1,14 @@
 #!/usr/bin/env bash
 # ============================================================================
-# repro_stop.sh  --  transient stops of the channel, reproduced at tt
+# repro_stop.sh  --  transient stops reproduced on kit and scratch models
 # ============================================================================
-# Two reproductions, each run with the kit's models and with the scratch
-# models whose gate current is off:
-#   reset  benches/repro/reset.sp on the ladder as it is and with the
-#          first-cut reset restored;
-#   edge   benches/repro/edge.sp on the whole channel, with the default
-#          absolute current tolerance and with abstol=1e-10.
-# Prints one line a run.
 set -euo pipefail
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
 root=$(pwd)
 work=$root/build/repro
 kit=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice
+jobs=${REPRO_JOBS:-2}
 rm -rf "$work"
 mkdir -p "$work"
 
@@ -35,19 +29,33 @@ done
 # Decks
 # ----------------------------------------------------------------------------
 
-header() {  # models
-  local model_dir=$kit/models
+# Every model file must come from one folder. A deck that also reads a file
+# from the kit's model folder (as signoff's bondpad include does) makes
+# ngspice load the kit's sg13_lv cards in place of the scratch ones, with
+# the gate current on.
+header() {  # models corner
+  local model_dir=$kit/models process temp vdd passive
   [ "$1" = gate_off ] && model_dir=$root/build/nogate/models
-  for lib in "MOSlv mos_tt" "MOShv mos_tt" "RES res_typ" "CAP cap_typ" "HBT hbt_typ" "DIO dio_tt"; do
+  case $2 in
+    tt)         process=tt temp=27  vdd=1.2  passive=typ ;;
+    ss_cold_hv) process=ss temp=-20 vdd=1.32 passive=wcs ;;
+    *)          echo "unknown corner $2" >&2; exit 1 ;;
+  esac
+  for lib in "MOSlv mos_$process" "MOShv mos_$process" "RES res_$passive" \
+             "CAP cap_$passive" "HBT hbt_$passive" "DIO dio_$process"; do
     set -- $lib
     echo ".lib $model_dir/corner$1.lib $2"
   done
-  echo ".temp 27"
-  echo ".param vdd=1.2"
+  echo ".temp $temp"
+  echo ".param vdd=$vdd"
 }
 
-deck() {  # case tree models option
+# Runs go in the background, at most $jobs at once.
+deck() {  # case tree models option [corner]
+  local corner=${5:-tt}
   local run=$work/runs/$1_$2_$3_${4:-default}
+  [ "$corner" = tt ] || run=${run}_$corner
+  while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
   mkdir -p "$run"
   {
     for osdi in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $kit/osdi/$osdi.osdi"; done
@@ -55,10 +63,10 @@ deck() {  # case tree models option
   } > "$run/.spiceinit"
   cp benches/clock.inc "$run/"
   {
-    echo "stop reproduction: $1, $2 tree, $3 models, ${4:-default options}"
-    header "$3"
+    echo "stop reproduction: $1, $2 tree, $3 models, ${4:-default options}, $corner"
+    header "$3" "$corner"
     cat "$work/$2"/build/netlist/*.spice
-    echo ".include $work/$2/spice/ladder.spice"
+    [ "$1" = comparator ] || echo ".include $work/$2/spice/ladder.spice"
     if [ "$1" = edge ]; then
       echo ".include $work/$2/spice/squelch.spice"
       echo ".include $work/$2/benches/drive.inc"
@@ -68,14 +76,25 @@ deck() {  # case tree models option
   (cd "$run" && ngspice -b run.sp > run.log 2>&1 || true) &
 }
 
-deck reset present   kit      ""
-deck reset present   gate_off ""
-deck reset first_cut kit      ""
-deck reset first_cut gate_off ""
-deck edge  present   kit      ""
-deck edge  present   gate_off ""
-deck edge  present   kit      abstol=1e-10
-deck edge  present   gate_off abstol=1e-10
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+# comparator threshold run, 0.5 us steps
+deck comparator present   kit      ""           ss_cold_hv
+deck comparator present   gate_off ""           ss_cold_hv
+
+# ladder reset, present and first-cut
+deck reset      present   kit      ""
+deck reset      present   gate_off ""
+deck reset      first_cut kit      ""
+deck reset      first_cut gate_off ""
+
+# whole channel at the tenth clock edge
+deck edge       present   kit      ""
+deck edge       present   gate_off ""
+deck edge       present   kit      abstol=1e-10
+deck edge       present   gate_off abstol=1e-10
 wait
 
 # ----------------------------------------------------------------------------
@@ -87,7 +106,7 @@ for run in "$work"/runs/*; do
   reached=$(sed -n 's/^last_time *= *//p' "$log")
   iterations=$(sed -n 's/^Transient iterations *= *//p' "$log")
   stop=$(grep -o 'Timestep too small; time = [^,]*' "$log" || true)
-  printf '%-42s ' "$(basename "$run"):"
+  printf '%-48s ' "$(basename "$run"):"
   if [ -n "$stop" ]; then
     echo "stopped (${stop}), ${iterations:-?} iterations"
   elif [ -n "$reached" ]; then

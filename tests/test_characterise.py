@@ -10,7 +10,7 @@ import pytest
 
 from measure.waveform import MeasureError
 from measure import ngspice
-from model import characterise
+from model import bench, characterise
 from scripts import ladder_ratios
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -221,6 +221,21 @@ def ota_printout(gain, couplings, dc_gain=None, cm_errors=(0.0,) * 5):
     return printed
 
 
+def operating_point(offsets, gain):
+    """Node voltages of the stage in unity feedback, out = -in, with
+    out = gain*(in + offset) at every position."""
+    voltages = {}
+    for position, offset in zip(characterise.POSITIONS, offsets):
+        key = position.lower()
+        out = gain * offset / (1 + gain)
+        voltages.update({f"xs{key}.ap": 0.5 + out / 2, f"xs{key}.an": 0.5 - out / 2,
+                         f"xs{key}.inp": 0.27 - out / 2, f"xs{key}.inn": 0.27 + out / 2})
+    return voltages
+
+
+NO_OFFSETS = operating_point([0.0] * 5, 4000)
+
+
 @pytest.mark.parametrize("c", [2e-4 + 1e-5j, -2e-4 - 1e-5j, 3e-5j])
 def test_coupling_comes_back_with_its_sign(c):
     gain = 400 - 900j
@@ -230,7 +245,8 @@ def test_coupling_comes_back_with_its_sign(c):
 
 def test_ota_figures_take_the_gain_at_1_hz():
     couplings = [1e-4, -2e-4, 3e-4j, -4e-4j, 5e-5 - 5e-5j]
-    found = characterise.ota_figures(ota_printout(-3000 + 200j, couplings, dc_gain=-4500))
+    found = characterise.ota_figures(ota_printout(-3000 + 200j, couplings, dc_gain=-4500),
+                                     NO_OFFSETS)
     for position, c in zip(characterise.POSITIONS, couplings):
         assert found[position]["gain"] == pytest.approx(4500, rel=1e-12)
         assert found[position]["coupling_re"] == pytest.approx(c.real, abs=1e-15)
@@ -239,7 +255,7 @@ def test_ota_figures_take_the_gain_at_1_hz():
 
 def test_ota_figures_keep_the_common_mode_error_and_its_sign():
     errors = (1.5e-3, -2.5e-3, 0.0, 4e-4, -7e-4)
-    found = characterise.ota_figures(ota_printout(4000, [1e-5] * 5, cm_errors=errors))
+    found = characterise.ota_figures(ota_printout(4000, [1e-5] * 5, cm_errors=errors), NO_OFFSETS)
     assert [found[position]["cm_error"] for position in characterise.POSITIONS] == list(errors)
 
 
@@ -251,7 +267,7 @@ def test_missing_or_complex_common_mode_error_fails(garble):
     else:
         printed["cm_error_v3"] = 1e-3 + 1e-4j
     with pytest.raises(MeasureError, match="cm_error_v3"):
-        characterise.ota_figures(printed)
+        characterise.ota_figures(printed, NO_OFFSETS)
     text = "".join(f"{name} = {value.real:.6e}\n" for name, value in printed.items()
                    if name != "cm_error_v3")
     with pytest.raises(MeasureError, match="not printed: cm_error_v3"):
@@ -312,11 +328,96 @@ def test_missing_or_garbled_cm_errors_fail(garble):
 
 
 def test_equal_couplings_mean_no_mismatch():
-    runs = [characterise.ota_figures(ota_printout(4000, [1e-12] * 5)) for _ in range(3)]
+    runs = [characterise.ota_figures(ota_printout(4000, [1e-12] * 5), NO_OFFSETS) for _ in range(3)]
     with pytest.raises(MeasureError, match="mismatch did not act"):
         characterise.spread_check(runs)
-    runs[1] = characterise.ota_figures(ota_printout(4000, [2e-5] * 5))
+    runs[1] = characterise.ota_figures(ota_printout(4000, [2e-5] * 5), NO_OFFSETS)
     characterise.spread_check(runs)
+
+
+# ----------------------------------------------------------------------------
+# OTA input offsets and their sum at the comparator
+# ----------------------------------------------------------------------------
+
+OFFSETS = (1.5e-3, -2.5e-3, 0.7e-3, -4e-3, 3e-3)
+
+
+@pytest.mark.parametrize("gain", [4500.0, 40.0])
+def test_offset_comes_back_with_its_sign(gain):
+    # at a gain of 40 the offset is 2.5 % above the input's, which must be kept
+    found = characterise.ota_figures(ota_printout(gain, [1e-5] * 5),
+                                     operating_point(OFFSETS, gain))
+    for position, offset in zip(characterise.POSITIONS, OFFSETS):
+        assert found[position]["offset"] == pytest.approx(offset, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["missing", "text", "complex", "nan"])
+def test_missing_or_garbled_offset_fails(garble):
+    voltages = operating_point(OFFSETS, 4500.0)
+    lines = [f"{name} = {value:.15e}" for name, value in voltages.items()]
+    target = "xsi4.inp"
+    text = {"missing": "",
+            "text": f"{target} = abc",
+            "complex": f"{target} = 2.7e-01,1e-03",
+            "nan": f"{target} = nan"}[garble]
+    lines = [line for line in lines if not line.startswith(target)] + [text]
+    with pytest.raises(MeasureError):
+        node_voltages = characterise.read_printout("\n".join(lines) + "\n",
+                                                   characterise.operating_point_names())
+        characterise.ota_figures(ota_printout(4500.0, [1e-5] * 5), node_voltages)
+    del voltages[target]
+    with pytest.raises(MeasureError, match=target):
+        characterise.ota_figures(ota_printout(4500.0, [1e-5] * 5), voltages)
+
+
+def offset_table(seeds):
+    """Seeds' offsets (V), one tuple of five positions for each seed."""
+    return {position: {"offset": [seed[number] for seed in seeds]}
+            for number, position in enumerate(characterise.POSITIONS)}
+
+
+def test_comparator_offset_known_answer():
+    gains = {"V1": 4.0, "I2": -2.0, "V3": 1.0, "I4": 0.5, "V5": 3.0}
+    seeds = [(1e-3, 2e-3, -3e-3, 4e-3, -1e-3), (-2e-3, 0.0, 0.0, 0.0, 1e-3)]
+    # 4 - 4 - 3 + 2 - 3 = -4 mV, and -8 + 3 = -5 mV
+    found = bench.comparator_offsets(offset_table(seeds), gains)
+    assert found == pytest.approx([-4e-3, -5e-3], abs=1e-12)
+    sigma, at_comparator = characterise.offset_spread(offset_table(seeds), gains)
+    assert at_comparator == pytest.approx([-4e-3, -5e-3], abs=1e-12)
+    assert sigma == pytest.approx(np.std([v for s in seeds for v in s], ddof=1), rel=1e-9)
+
+
+def test_ladder_offset_gains_of_the_design():
+    integ, caps, _, _ = ladder_ratios.scaled_ladder()
+    gains = bench.offset_gains({c["name"]: c["value"] * 0.25e-12 for c in caps})
+    expected = {"V1": 4.77, "I2": 1.83, "V3": 4.04, "I4": 1.42, "V5": 1.86}
+    assert gains == pytest.approx(expected, abs=0.01)
+    assert math.sqrt(sum(g * g for g in gains.values())) == pytest.approx(6.93, abs=0.01)
+
+
+@pytest.mark.parametrize("garble", ["missing", "unequal", "text"])
+def test_missing_or_garbled_offsets_in_the_table_fail(garble):
+    table = offset_table([OFFSETS, OFFSETS])
+    gains = dict.fromkeys(characterise.POSITIONS, 1.0)
+    if garble == "missing":
+        del table["V3"]["offset"]
+    elif garble == "unequal":
+        table["V3"]["offset"] = [1e-3]
+    else:
+        table["V3"]["offset"] = [1e-3, "abc"]
+    with pytest.raises(MeasureError, match="offset"):
+        bench.comparator_offsets(table, gains)
+
+
+def test_operating_point_deck_keeps_the_circuit_and_drops_the_analyses():
+    template = (characterise.DECKS / "ota_positions.sp").read_text()
+    deck = characterise.operating_point_deck(template, "ota_start")
+    circuit = template.split("\n.control\n")[0]
+    assert deck.startswith(circuit + "\n.control\nop\nprint all > ota_start.op\n.endc")
+    assert not any(line.startswith("ac ") for line in deck.splitlines())
+    assert deck.rstrip().endswith(".end")
+    with pytest.raises(MeasureError, match="no .control"):
+        characterise.operating_point_deck(circuit, "ota_start")
 
 
 def test_nodeset_keeps_node_voltages_only():

@@ -18,12 +18,12 @@ from scripts import ladder_ratios
 UNIT = 0.25e-12
 
 
-def design(gain=3000.0, coupling=1e-4):
+def design(gain=3000.0, coupling=1e-4, offsets=(2e-3, -1e-3)):
     integ, caps, _, _ = ladder_ratios.scaled_ladder()
     capacitors = {"CA_" + node: value * UNIT for node, value in integ.items()}
     capacitors.update({c["name"]: c["value"] * UNIT for c in caps})
     ota = {p: {"gain": [gain, gain * 1.2], "coupling_re": [coupling, -coupling / 2],
-               "coupling_im": [0.0, 0.0]} for p in bench.POSITIONS}
+               "coupling_im": [0.0, 0.0], "offset": list(offsets)} for p in bench.POSITIONS}
     return {"capacitors_f": capacitors, "ota": ota,
             "comparator": {"rise_v": 0.01, "fall_v": -0.01,
                            "delay_rise_s": 1e-6, "delay_fall_s": 1e-6},
@@ -78,6 +78,48 @@ def test_missing_or_garbled_parameters_fail():
     found["comparator"]["rise_v"], found["comparator"]["fall_v"] = -0.01, 0.01
     with pytest.raises(MeasureError):
         bench.model_parameters(found)
+
+
+def offsets_at_v1(found, offsets):
+    """found with every seed's offset at V1 alone, so that each seed's
+    comparator-referred offset is the V1 gain times it."""
+    for position in bench.POSITIONS:
+        found["ota"][position]["offset"] = [0.0] * len(offsets)
+    found["ota"]["V1"]["offset"] = list(offsets)
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("pair, expected", [((3e-3, -4e-3), -4e-3), ((-3e-3, 4e-3), 4e-3)])
+def test_worst_offset_is_the_largest_of_either_sign_in_both_orders(order, pair, expected):
+    found = offsets_at_v1(design(), list(pair)[::order])
+    gain = bench.offset_gains(found["capacitors_f"])["V1"]
+    offset, at_positions = bench.worst_offset(found)
+    assert offset == pytest.approx(gain * expected, rel=1e-12)
+    assert at_positions["V1"] == expected
+    assert all(at_positions[p] == 0.0 for p in bench.POSITIONS if p != "V1")
+
+
+def test_offsets_are_applied_with_their_sign_and_mirrored():
+    values = bench.model_parameters(design())
+    assert all(values[f"OFFSET_{p}"] == 0.0 for p in bench.POSITIONS)
+    offsets = dict(zip(bench.POSITIONS, (1e-3, -2e-3, 3e-3, -4e-3, 5e-3)))
+    for sign in (1, -1):
+        chosen = bench.with_offsets(values, offsets, sign)
+        assert [chosen[f"OFFSET_{p}"] for p in bench.POSITIONS] == \
+            [sign * offsets[p] for p in bench.POSITIONS]
+        assert chosen["GAIN_V1"] == values["GAIN_V1"]
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "text"])
+def test_missing_or_garbled_offsets_fail(garble):
+    found = design()
+    if garble == "missing":
+        del found["ota"]["I4"]["offset"]
+    else:
+        found["ota"]["I4"]["offset"] = [1e-3, {"nan": "nan", "text": "abc"}[garble]]
+    with pytest.raises(MeasureError, match="I4"):
+        bench.worst_offset(found)
 
 
 def test_signs_make_the_phasors_add():
@@ -146,6 +188,34 @@ def test_anti_alias_section_is_its_rc_response(folder):
 
 
 # ----------------------------------------------------------------------------
+# OTA offsets through the model's ladder
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("position", bench.POSITIONS)
+def test_offset_reaches_the_output_through_its_dc_gain(folder, position):
+    # 20 time constants of the slowest mode after release, no input
+    values = ideal(bench.model_parameters(design()))
+    values[f"OFFSET_{position}"] = 2e-3
+    binary = bench.compile_bench(values, folder, f"offset_{position}", [bench.MODEL, bench.CHANNEL])
+    record = bench.simulate(binary, folder, f"offset_{position}.dat", release_s=bench.RELEASE_S,
+                            stop_s=0.25, record_from_s=0.24)
+    gain = bench.offset_gains(design()["capacitors_f"])[position]
+    assert record["ladder"][-1] == pytest.approx(gain * 2e-3, rel=1e-4)
+
+
+def test_offset_leaves_the_fitted_response(folder):
+    values = ideal(bench.model_parameters(design()))
+    offsets = dict(zip(bench.POSITIONS, (4e-3, -3e-3, 5e-3, 2e-3, -6e-3)))
+    gains = {}
+    for sign in (0, 1, -1):
+        binary = bench.compile_bench(bench.with_offsets(values, offsets, sign), folder,
+                                     f"response_{sign:+d}", [bench.MODEL, bench.CHANNEL])
+        gains[sign] = bench.response(binary, folder, [250.0])[250.0]
+    assert gains[1] == pytest.approx(gains[0], abs=1e-4)
+    assert gains[-1] == pytest.approx(gains[0], abs=1e-4)
+
+
+# ----------------------------------------------------------------------------
 # Comparator edges
 # ----------------------------------------------------------------------------
 
@@ -180,6 +250,56 @@ def test_threshold_sets_the_rising_edge(folder):
 def test_tone_period_is_the_tones(folder):
     rises, _ = edges_with(folder, "period")
     assert np.mean(np.diff(rises[2:])) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_offset_moves_the_rising_edges_later(folder):
+    # on the rising slope the input must go further to beat the offset
+    rises, _ = edges_with(folder, "no_offset")
+    later, _ = edges_with(folder, "low_offset", OFFSET_V5=-10e-3)
+    assert len(later) == len(rises)
+    assert np.all(later[3:] - rises[3:] > 20e-6)
+
+
+# ----------------------------------------------------------------------------
+# Least tone level
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("threshold", [0.0371, 0.0049, 0.0998])
+def test_least_level_lands_within_a_step_above_the_threshold(threshold):
+    tried = []
+
+    def keeps(level):
+        tried.append(level)
+        return level >= threshold
+
+    found = bench.least_level(keeps, 0.1)
+    assert threshold <= found <= threshold + bench.LEVEL_STEP_VRMS
+    assert len(tried) < 14
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_weakest_band_tone_ignores_points_out_of_band(order):
+    points = [(67.0, -0.2), (150.0, 0.1), (254.1, -0.4), (300.0, -33.0), (1000.0, -60.0)][::order]
+    assert bench.weakest_band_tone(dict(points)) == 254.1
+    with pytest.raises(MeasureError):
+        bench.weakest_band_tone({300.0: -33.0})
+
+
+def test_least_level_fails_when_the_top_loses_edges():
+    with pytest.raises(MeasureError, match="lost"):
+        bench.least_level(lambda level: False, 0.1)
+
+
+def test_least_tone_is_a_model_figure(folder):
+    # a larger offset needs a larger tone to reach both thresholds
+    values = bench.model_parameters(design())
+    levels = []
+    for offset in (0.0, 20e-3):
+        chosen = dict(values, OFFSET_V5=offset / bench.offset_gains(design()["capacitors_f"])["V5"])
+        binary = bench.compile_bench(chosen, folder, f"least_{offset:g}", [bench.MODEL, bench.CHANNEL])
+        levels.append(bench.least_tone(binary, folder, bench.TONE_HZ))
+    assert levels[1] - levels[0] > 10e-3
+    assert levels[0] > 3e-3
 
 
 # ----------------------------------------------------------------------------
@@ -256,13 +376,15 @@ def test_tone_deck_is_run_whole(tmp_path):
 
 
 def test_comparison_takes_the_nominal_ota():
-    found = design(gain=3000.0, coupling=1e-4)
-    found["ota_nominal"] = {p: {"gain": 4500.0, "coupling_re": 3e-5, "coupling_im": -4e-5}
+    found = design(gain=3000.0, coupling=1e-4, offsets=(40e-3, -50e-3))
+    found["ota_nominal"] = {p: {"gain": 4500.0, "coupling_re": 3e-5, "coupling_im": -4e-5,
+                                "offset": 1e-3}
                             for p in bench.POSITIONS}
     values = match.nominal_parameters(found)
     for position in bench.POSITIONS:
         assert values[f"GAIN_{position}"] == pytest.approx(4500.0)
         assert values[f"COUPLING_{position}"] == pytest.approx(5e-5)
+        assert values[f"OFFSET_{position}"] == 0.0
     assert bench.model_parameters(found)["GAIN_V1"] == pytest.approx(3000.0)
 
 

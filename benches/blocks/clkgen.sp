@@ -38,6 +38,11 @@ Crstb   rstb    0       150f
 
 .save v(vdd) i(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb)
 +     v(rst) v(rstb)
++     v(xclock.clock_b) v(xclock.enable1) v(xclock.enable2) v(xclock.pull_up1)
++     v(xclock.pull_up2) v(xclock.lead1) v(xclock.lead2) v(xclock.lead1_n)
++     v(xclock.lead2_n) v(xclock.late1_b) v(xclock.late2_b) v(xclock.hold1_d)
++     v(xclock.hold2_d) v(xclock.hold1_p) v(xclock.hold2_p) v(xclock.hold1)
++     v(xclock.hold2) v(xclock.reset) v(xclock.reset_b)
 
 .control
 
@@ -188,11 +193,34 @@ foreach signal p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb
   end
 end
 
+* ----------------------------------------------------------------------------
+* Worst excursion beyond a rail
+* ----------------------------------------------------------------------------
+* Every output and internal node of the timing run, whose 20 ps steps resolve
+* each edge. A node pushed past a rail through a gate-drain capacitance
+* forward-biases the drain junctions of its driver.
+
+let excursion = -1
+foreach node p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb xclock.clock_b xclock.enable1 xclock.enable2 xclock.pull_up1 xclock.pull_up2 xclock.lead1 xclock.lead2 xclock.lead1_n xclock.lead2_n xclock.late1_b xclock.late2_b xclock.hold1_d xclock.hold2_d xclock.hold1_p xclock.hold2_p xclock.hold1 xclock.hold2 xclock.reset xclock.reset_b
+  let above = vecmax(v($node) - v(vdd))
+  let below = -vecmin(v($node))
+  if above > excursion
+    let excursion = above
+    set excursion_node = "$node above vdd"
+  end
+  if below > excursion
+    let excursion = below
+    set excursion_node = "$node below vss"
+  end
+end
+echo "worst excursion beyond a rail: $excursion_node"
+
 let gap_ns        = gap*1e9
 let lead_ns       = lead*1e9
 let early_rise_ns = order*1e9
 let edge_ns       = edge*1e9
-print gap_ns lead_ns early_rise_ns edge_ns
+let excursion_mv  = excursion*1e3
+print gap_ns lead_ns early_rise_ns edge_ns excursion_mv
 
 .endc
 

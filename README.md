@@ -143,12 +143,14 @@ The first record also found the OTA bench reading a common-mode margin of 0 at s
 
 ## 5 Set-up and use
 
-The project needs the tools of this machine kind (xschem, Magic, ngspice 45, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys with read_slang, KLayout for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. `PDK_ROOT` must be set in the environment. On a fresh machine these two commands do the whole set-up; the first builds the netlists, draws and extracts the capacitor array, and runs the tone bench at typical and prints its figures, the second runs the tests.
+The project needs the tools of this machine kind (xschem, Magic, ngspice 45, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys with read_slang, KLayout for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. `PDK_ROOT` must be set in the environment. On a fresh machine these two commands do the whole set-up. The first builds the netlists, draws and extracts the capacitor array, and runs the channel model and the decoder at typical (`make model`), each on block parameters that its bench first simulates from the kit's transistors, and prints their figures. On one core the build took 8 s in a fresh clone and the two benches 8.5 minutes. The second runs the tests.
 
 ```
-python3 -m pip install -r requirements.txt && make tone
+python3 -m pip install -r requirements.txt && make model
 make test
 ```
+
+The transistor-level tone run is `make tone`. It stops with 'timestep too small' on the kit's PSP 103.6 gate-current model, a limit of the simulator that stands pending under 'tool:' in `signoff/pending` and is explained in `doc/failures.md` (sections 5, 22 and 23).
 
 `make signoff` runs `signoff run signoff/squelch.toml` whole; CI runs it and `signoff run signoff/cap_array.toml` from `.ci/run`, which also prints `signoff/pending`. `make layout` draws the array into `build/layout`, `make extract` writes the netlist that the channel benches simulate, and `make plot-layout` writes `doc/cap_array.png`. The following targets write records into `doc/records/`, failures included.
 
