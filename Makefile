@@ -221,7 +221,8 @@ $(NOGATE)/.made:
 	touch $@
 
 # The channel rows' stand-in while the kit's models stop ngspice: the tone,
-# startup and supply_ripple decks at every corner with the gate current off.
+# startup and supply_ripple decks at every corner, and supply_ripple's mismatch
+# samples at tt, with the gate current off.
 standin: all nogate-models
 	@mkdir -p doc/records
 	{ echo "Written by make standin: scripts/standin.py, every channel deck at every corner on the scratch models with the PSP gate current off (swigate 0). Stand-in figures, not signed off."; \

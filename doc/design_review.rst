@@ -16,10 +16,7 @@ as netlists and decks, with its failing runs reproduced on scratch copies
 the crossed corners added cases A1 to A5 and X1 to X6. A review of the
 channel as built, which read its netlists, decks and records and
 reproduced its runs on scratch copies, found cases T1 to T8, and the plan
-as changed after it was read once more found cases U1 to U5. Of these,
-T1, T2, T4, T8, U1 and U3 to U5 are listed here with the work that covers
-them; T3, T5 to T7 and U2 go with the clock generator and the model's
-offset, which are not built yet. Each case is listed below with its
+as changed after it was read once more found cases U1 to U5. Each case is listed below with its
 severity, the fix or the reason for none, and the test or run that covers
 it. A case marked open is also on the pending list that CI prints.
 
@@ -341,6 +338,24 @@ it. A case marked open is also on the pending list that CI prints.
        section 30).
      - ota_loop (cm_error_mv at every corner); the model
        characterisation (ota_cm_error_mean, sigma and worst)
+   * - T3
+     - At every clock edge the outputs of the clock generator's
+       long-channel delay inverters are pushed past the rails through
+       their gate-drain capacitance: hold2_d to -0.50 V and hold1_d to
+       vdd + 0.53 V at tt.
+     - medium
+     - Each delay is a current-starved inverter with a minimum switching
+       device, a long device whose gate sits on a rail and a 4 by 4 um
+       MIM load, squared by a minimum inverter; only the turn-off edge is
+       starved (failure notes, section 33). The worst excursion is 13.8,
+       19.2 and 17.5 mV at tt, ss_cold and ff_hot, with the gap, lead,
+       edge and power budgets kept. The channel's Newton iterations per
+       clock period fell from 1,223 to 1,423 to 1,054 to 1,153 on the
+       nominal supply_ripple runs, but miss the 900 aimed at after three
+       recorded attempts.
+     - clkgen_block (excursion_mv, and the node in its log);
+       iterations_per_clock of every transient bench; signoff/pending
+       (budget:channel_iterations)
    * - T4
      - Where a switch works at vcmi the PMOS of the transmission gate
        never conducts, adds 0.7 to 1.3 fF to the summing node, leaks
@@ -351,6 +366,43 @@ it. A case marked open is also on the pending list that CI prints.
        because without them an OTA offset leaves three times the
        differential output at release (failure notes, section 28).
      - sw_block (ronn, qinjn and leakn figures at every corner)
+   * - T5
+     - The OTAs' input offsets reach the untrimmed comparator through the
+       ladder's DC gains at about 23 mV sigma, twice its hysteresis, and
+       the model carries no offset.
+     - medium
+     - The characterisation reads each seed's offset at every position
+       and the ladder's DC gains; the model bench runs with the worst
+       comparator-referred offset of either sign (-50.7, -47.1 and
+       -53.7 mV at tt, ss_cold and ff_hot) and every model row holds.
+       The least tone that keeps every edge, 47.0 mVrms at ff_hot, is
+       in the datasheet (failure notes, section 34).
+     - model bench (offset_mv, least_tone_mvrms, tone_edges); decoder
+       bench (tones_named, false_opens); tests/test_model.py and
+       tests/test_characterise.py
+   * - T6
+     - Every whole-channel stop on the kit's models is a NaN in a Newton
+       iterate after a long step into a fast event, and no shorter step
+       recovers; with the gate current off every run completes. The
+       smallest reproduction is the comparator bench at slow, cold and
+       1.32 V with 0.5 us steps.
+     - high
+     - None to the design. The channel rows stay pending under 'tool:'
+       with this mechanism and their stop instants as their reason; the
+       comparator reproduction is kept beside the channel ones; the
+       stand-in is rerun on the present design (failure notes, sections
+       35 to 37).
+     - make repro-stop (doc/records/repro_stop.txt); make standin
+       (doc/records/standin.txt); signoff/pending
+   * - T7
+     - The transistor tone bench cannot judge the band edges: its window
+       holds at most one rising edge of 67.0 Hz, and at 254.1 Hz the
+       257.6 Hz ladder mode is still decaying.
+     - low
+     - None to the rows. The transistor rows judge 203.5 Hz and all 50
+       tones are judged on the model; the datasheet says so.
+     - the model and decoder benches (tone_edges, tones_named,
+       false_opens)
    * - T8
      - With every transient completing, sign-off would cost 317 to 413
        CPU minutes, past CI's two hours on a 2-core machine.
@@ -367,6 +419,15 @@ it. A case marked open is also on the pending list that CI prints.
      - As T2: the spread is divided by the error stage's gain, and the
        common-mode margin is at least 61.97 deg at every corner.
      - as T2; cm_phase_margin_deg of ota_loop
+   * - U2
+     - With the worst comparator-referred offset in the model that
+       model_match compares with a nominal transistor run, every rising
+       edge of the 203.5 Hz tone would move by about 230 us.
+     - high
+     - model_match runs the model with zero offset, that of the nominal
+       transistor run; only the model bench's rows take the worst
+       offset.
+     - tone bench (model.match); tests/test_model.py
    * - U3
      - CI fits two hours on 2 cores only while runs stop, and stop
        instants move with any change.

@@ -29,19 +29,35 @@ def configuration():
     config = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads((ROOT / config["include"]).read_text())
     benches = {bench["name"]: bench for bench in config["bench"]}
-    return config, limits["corner"], benches
+    samples = {}
+    for row in limits.get("spec", []):
+        if "samples" in row:
+            name = row["figure"].split(".")[0]
+            samples[name] = max(samples.get(name, 0), int(row["samples"]))
+    return config, limits["corner"], benches, samples
+
+
+# Mismatch samples run at the typical corner, as signoff runs them: the
+# mismatch sections of every library but the diodes', and one seed a sample.
+def sample_corners(corners, count):
+    typical = next((corner for corner in corners if corner["name"] == "tt"), None)
+    if typical is None:
+        raise SystemExit("no typical corner for the mismatch samples")
+    return [dict(typical, name=f"tt_sample_{seed}", seed=seed) for seed in range(1, count + 1)]
 
 
 def header(corner, options):
     process = corner["process"]
+    mismatch = "_mismatch" if "seed" in corner else ""
+    seed = f"seed={corner['seed']} " if "seed" in corner else ""
     lines = [
-        f".lib {NOGATE}/cornerMOSlv.lib mos_{process}",
-        f".lib {NOGATE}/cornerMOShv.lib mos_{process}",
-        f".lib {NOGATE}/cornerRES.lib res_{corner.get('res', 'typ')}",
-        f".lib {NOGATE}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
-        f".lib {NOGATE}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
+        f".lib {NOGATE}/cornerMOSlv.lib mos_{process}{mismatch}",
+        f".lib {NOGATE}/cornerMOShv.lib mos_{process}{mismatch}",
+        f".lib {NOGATE}/cornerRES.lib res_{corner.get('res', 'typ')}{mismatch}",
+        f".lib {NOGATE}/cornerCAP.lib cap_{corner.get('cap', 'typ')}{mismatch}",
+        f".lib {NOGATE}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}{mismatch}",
         f".lib {NOGATE}/cornerDIO.lib dio_{process}",
-        f".option {options}",
+        f".option {seed}{options}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
@@ -131,20 +147,28 @@ def main(argv=None):
     parser.add_argument("--options", help="solver options in place of the configuration's")
     parser.add_argument("--out", default="build/standin", help="run folder, relative to the root")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--samples", choices=("with", "only", "none"), default="with",
+                        help="the mismatch samples of the benches whose rows have them")
     args = parser.parse_args(argv)
 
     if not (NOGATE / ".made").is_file():
         raise SystemExit(f"{NOGATE} is missing: run make nogate-models")
-    config, corners, benches = configuration()
+    config, corners, benches, samples = configuration()
     netlists = {cell["name"]: cell["netlist"] for cell in config.get("cell", []) if "netlist" in cell}
     cells = "".join((ROOT / netlists.get(cell, config["library"]["schematic"].format(cell=cell))).read_text()
                     for cell in config["library"]["cells"])
     options = args.options or config["spice"]["options"]
+    every_corner = corners
     if args.corners:
         corners = [corner for corner in corners if corner["name"] in args.corners]
     work = ROOT / args.out
 
-    jobs = [(benches[name], corner) for name in args.benches for corner in corners]
+    jobs = []
+    if args.samples != "only":
+        jobs += [(benches[name], corner) for name in args.benches for corner in corners]
+    if args.samples != "none":
+        jobs += [(benches[name], corner) for name in args.benches if name in samples
+                 for corner in sample_corners(every_corner, samples[name])]
     if not jobs:
         raise SystemExit("no bench and corner to run")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -13,32 +13,32 @@ aitch-squelch is the sub-audio channel of a land-mobile radio's signalling chip 
 
 ## 1 Status
 
-Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. The ladder's capacitor array is drawn with each p net wired as the mirror image of its n net, passes DRC and LVS, and every channel bench simulates its extracted netlist. The switches at vcmi are NMOS switches with half-size dummies, and the OTA's common-mode feedback has gain in its error stage. Every block bench has also been run at the crossed corners of supply, temperature and passives (section 4).
+Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. The ladder's capacitor array is drawn with each p net wired as the mirror image of its n net, passes DRC and LVS, and every channel bench simulates its extracted netlist. The switches at vcmi are NMOS switches with half-size dummies, the OTA's common-mode feedback has gain in its error stage, and the clock generator's delays are current-starved stages that keep every node within 20 mV of the rails. Every block bench has also been run at the crossed corners of supply, temperature and passives (section 4).
 
-The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" at clock edges or in the supply ramp of some runs, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:'. `make standin` records their figures on a scratch copy of the models with the gate current off, `make record-dense` runs them on the kit's models with shorter steps, and `doc/failures.md` (sections 5, 22 and 23) lists every run tried. The real-number channel model (`model/squelch_model.sv`) meets every model row at the three corners with parameters that its bench simulates at each corner from the blocks and the extracted array, and the decoder (`rtl/ctcss_decoder.sv`) names all 50 standard tones through it. The supply rejection row is met at every corner with 46 dB to spare. model_match, which compares the tone bench's transistor run with the model, has a figure where that run completes. The datasheet is `doc/datasheet.md`.
+The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" in some runs: after a long time step into a fast event (the comparator regenerating, the OTAs' boosters turning on in the supply ramp) a Newton iterate becomes NaN and no shorter step recovers, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:'. `make standin` records their figures on a scratch copy of the models with the gate current off, `make record-dense` runs them on the kit's models with shorter steps, `make repro-stop` keeps the smallest reproduction (the comparator bench at slow, cold and 1.32 V), and `doc/failures.md` (sections 5, 22, 23 and 35 to 37) lists every run tried. The real-number channel model (`model/squelch_model.sv`) meets every model row at the three corners, with the worst comparator-referred offset of the OTAs, on parameters that its bench simulates at each corner from the blocks and the extracted array, and the decoder (`rtl/ctcss_decoder.sv`) names all 50 standard tones through it. The supply rejection rows are met at every corner and on every mismatch sample, with 43.8 dB and 19.6 dB to spare. model_match, which compares the tone bench's transistor run with the model, has a figure where that run completes. The datasheet is `doc/datasheet.md`.
 
 ## 2 Results
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from `signoff run signoff/squelch.toml` on 2026-12-21 (8 cores), with the mirrored array, the NMOS switches at vcmi and the common-mode feedback of failure notes sections 28 to 30, on the kit's models with the extracted capacitor array and the other cells from their schematics; the `.ci/run` of that commit (c742115) on a clean clone printed the same figures. The record-dense and stand-in columns come from `make record-dense` (doc/records/dense.txt) and `make standin` (doc/records/standin.txt), which were made with the earlier design and are not signed off.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from `signoff run signoff/squelch.toml --only spec` on 2026-12-21 (8 cores, working tree of this release), with the clock generator of failure notes section 33 and the model with the comparator-referred offset of section 34, on the kit's models with the extracted capacitor array and the other cells from their schematics. The `.ci/run` of this release on a clean clone is given in section 7. The stand-in column comes from `make standin` (doc/records/standin.txt) on the present design, with the gate current off, and is not signed off. The record-dense column comes from `make record-dense` (doc/records/dense.txt), made with the design before the mirrored array, and is not signed off either.
 
-| Row | Limit | Worst figure, kit models | Corner | Margin | Runs that stop (kit models) | make record-dense, kit models, earlier design | Stand-in, earlier design |
+| Row | Limit | Worst figure, kit models | Corner | Margin | Runs that stop (kit models) | make record-dense, kit models, earlier design | Stand-in, present design |
 |---|---|---|---|---|---|---|---|
-| function_tt: period error from 10 to 25 ms (%) | 5 | none | | | tt at 17.63 ms | 1.12 at tt | 1.06 (tt) |
-| function (%) | 5 | none | | | tt at 17.63 ms, ss_cold at 5.95 ms, ff_hot at 15.15 ms | 1.12 at tt; ss_cold stops at 22.6 ms, ff_hot at 15.2 ms | 1.06 (tt) |
-| power (uW) | 150 at tt | none | | | tt at 17.63 ms | 51.1 at tt | 51.1 (tt) |
+| function_tt: period error from 10 to 25 ms (%) | 5 | none | | | tt at 23.62 ms | 1.12 at tt | 1.02 (tt) |
+| function (%) | 5 | none | | | tt at 23.62 ms, ss_cold at 17.80 ms, ff_hot at 1.16 ms | 1.12 at tt; ss_cold stops at 22.6 ms, ff_hot at 15.2 ms | 1.05 (ss_cold) |
+| power (uW) | 150 at tt | none | | | tt at 23.62 ms | 51.1 at tt | 50.95 (tt) |
 | stability_dm (deg) | 60 | 78.95 | ff_hot | 18.95 | | | |
 | stability_cm (deg) | 45 | 61.97 | ss_cold | 16.97 | | | |
-| startup: output common mode within 20 mV (ms) | 5 | none | | | tt at 52.8 us, ss_cold at 67.1 us, ff_hot at 42.2 us | 0.12 at tt and ff_hot; ss_cold stops at 39 us | 0.12 (every corner) |
-| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 86.16 | ff_hot | 46.16 | | 69.7, 67.8, 49.7 at tt, ss_cold, ff_hot | 94.8 (ff_hot) |
-| psrr_mismatch, four samples at tt (dB) | 40 | 58.72 | tt, sample 4 | 18.72 | samples 1 to 3 at 8.99, 8.12 and 1.05 ms | 52.1 to 66.7, all four | not run |
-| psrr_stretch (dB, gates nothing) | 55 at tt | 89.06 | tt | 34.06 | | 69.7 | 101.8 (tt) |
+| startup: output common mode within 20 mV (ms) | 5 | none (0.123 at tt) | | | ss_cold at 67.1 us, ff_hot at 42.2 us | 0.12 at tt and ff_hot; ss_cold stops at 39 us | 0.123 (every corner) |
+| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 83.78 | tt | 43.78 | | 69.7, 67.8, 49.7 at tt, ss_cold, ff_hot | 89.08 (tt) |
+| psrr_mismatch, four samples at tt (dB) | 40 | 59.64 | tt, sample 4 | 19.64 | | 52.1 to 66.7, all four | 59.03 (sample 1) |
+| psrr_stretch (dB, gates nothing) | 55 at tt | 83.78 | tt | 28.78 | | 69.7 | 89.08 (tt) |
 | flatness, model (dB) | 1.0 | 0.564 | ff_hot | 0.436 | | | |
 | attenuation_300, model (dB) | 30 | 33.63 | tt | 3.63 | | | |
-| tone_edges, model, 60 to 200 ms (%) | 5 | 0.603 | tt | 4.40 | | | |
+| tone_edges, model, 60 to 200 ms, worst comparator-referred offset (%) | 5 | 0.731 | ff_hot | 4.27 | | | |
 | psrr_model, worst OTA coupling of 20 seeds (dB) | 40 | 57.16 | ss_cold | 17.16 | | | |
 | tones_named, model and decoder (of 50) | 48 | 50 | every corner | 2 | | | |
 | false_opens, model and decoder | 0 | 0 | every corner | 0 | | | |
-| model_match, tone bench against the model (us) | 100 | none | | | tt at 17.63 ms, ss_cold at 5.95 ms, ff_hot at 15.15 ms | 11.3 at tt, 7.5 at ss_cold (make record-match) | |
+| model_match, tone bench against the model (us) | 100 | none | | | tt at 23.62 ms, ss_cold at 17.80 ms, ff_hot at 1.16 ms | 11.3 at tt, 7.5 at ss_cold (make record-match) | |
 | decoder_bench, failures at tt | 0 | 0 | tt | 0 | | | |
 | decoder_reset, unknown output bits | 0 | 0 | tt | 0 | | | |
 | flow_setup, worst slack at slow and fast, 5 % derate (ns) | 0 | 9.71 | slow | 9.71 | | | |
@@ -46,18 +46,18 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configu
 | flow_violations, detailed route | 0 | 0 | | 0 | | | |
 | array_flatness (dB, signoff/cap_array.toml) | 1.0 | 0.504 | ss_cold | 0.496 | | | |
 
-The model, decoder and flow figures come from the same `signoff run`; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds. model_match now takes its figure from the tone bench, which compares the first 15 ms of its own transistor run with the model on the same stimulus, with each OTA's nominal gain and coupling. The tone run at tt stops at 17.63 ms, after the 15.5 ms that the comparison needs, but the bench fails as a whole; the same comparison on that record reads 5.7 us (failure notes, section 31).
+The model, decoder and flow figures come from the same `signoff run`; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds. model_match takes its figure from the tone bench, which compares the first 15 ms of its own transistor run with the model on the same stimulus, with each OTA's nominal gain and coupling and no offset. The model rows take the worst comparator-referred offset of the OTAs over 20 seeds, of either sign (-50.7, -47.1 and -53.7 mV at tt, ss_cold and ff_hot), and hold with it. The tone runs at tt and ss_cold stop at 23.62 and 17.80 ms, after the 15.5 ms that the comparison needs, but the bench fails as a whole; the same comparison on those records reads 5.5 and 2.2 us (failure notes, section 37).
 
-With the array's wiring mirrored between the halves (failure notes, section 29), the supply rejection of the nominal runs reads 89.06, 88.68 and 86.16 dB at tt, ss_cold and ff_hot, against 46.2 dB at ff_hot with the earlier drawing. The mismatch sample that completes reads 58.7 dB. The OTAs' measured coupling alone keeps the worst sample near 53 dB even with a perfect array, so the samples are held to the specification's 40 dB and the nominal runs to 70 dB.
+With the array's wiring mirrored between the halves (failure notes, section 29), the supply rejection of the nominal runs reads 83.78, 93.14 and 84.65 dB at tt, ss_cold and ff_hot, against 46.2 dB at ff_hot with the earlier drawing, and the four mismatch samples, which now all complete, read 71.9, 65.9, 67.5 and 59.6 dB. The OTAs' measured coupling alone keeps the worst sample near 53 dB even with a perfect array, so the samples are held to the specification's 40 dB and the nominal runs to 70 dB.
 
-Further figures of the same runs follow. The output common mode at release is now within 0.14 mV of vcmo at every corner and within 2.98 mV on the four mismatch samples (it reached -23.2 mV on a sample before). While the switched-capacitor sensing runs, the outputs rest a few millivolts above vcmo, up to 3.93 mV at ff_hot against the plan's 3 mV (failure notes, section 30).
+Further figures of the same runs follow. The output common mode at release is within 0.11 mV of vcmo at every corner and within 3.10 mV on the four mismatch samples. While the switched-capacitor sensing runs, the outputs rest a few millivolts above vcmo, up to 4.47 mV at ff_hot against the plan's 3 mV (failure notes, section 30).
 
 | Figure | Plan | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output common-mode error at release, worst OTA (mV) | 10 | -0.026 (samples 2.97, 1.39, 2.00, 2.64) | -0.053 | -0.141 |
-| Output common-mode error over the last eight clock periods of supply_ripple, worst OTA (mV) | 3 | 2.87 (samples 5.06, 4.36, 1.24, 3.80, the first three before their stops) | 2.14 | 3.93 |
-| Newton iterations per clock period (supply_ripple) | 600 | 1,223 (sample 4: 1,183) | 1,423 | 1,333 |
-| Mean supply power, 2 ms scratch tone run (uW) | 150 | 50.8 | | 57.8 |
+| Output common-mode error at release, worst OTA (mV) | 10 | -0.016 (samples -3.10, 1.46, -2.00, -2.79) | -0.051 | -0.103 |
+| Output common-mode error over the last eight clock periods of supply_ripple, worst OTA (mV) | 3 | 3.29 (samples 5.04, 4.69, 3.02, 3.75) | 2.19 | 4.47 |
+| Newton iterations per clock period (supply_ripple) | 600 (900 aimed at) | 1,054 (samples 1,000, 1,101, 1,030, 1,111) | 1,153 | 1,100 |
+| Mean supply power, 2 ms scratch tone run of the present design (uW) | 150 | 50.8 | 44.2 | 57.7 |
 
 The block figures below come from the block benches at each corner (`signoff sim`, 2026-12-20, after the mends of failure notes section 20; the OTA and switch rows from the `signoff sim` runs of ota_loop and sw_block on 2026-12-21 with the common-mode feedback and switches of failure notes sections 28 and 30), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
 
@@ -77,11 +77,12 @@ The block figures below come from the block benches at each corner (`signoff sim
 | Transmission gate injected charge at 0.5 V / open leakage (fC / pA) | sw_block | -0.107 / 0.26 | -0.075 / 0.04 | -0.135 / 5.35 | printed |
 | NMOS switch at vcmi, on-resistance 0.20 to 0.35 V (kOhm) | sw_block | 6.38 | 19.7 | 3.96 | 750 at ss_cold (3 us with 4 pF) |
 | NMOS switch injected charge as wired / open leakage (fC / pA) | sw_block | 0.012 / 0.30 | 0.004 / 0.02 | 0.025 / 4.28 | printed |
-| Clock non-overlap gap (ns) | clkgen_block | 19.1 | 21.5 | 18.5 | 10 at ff_hot |
-| Early-phase lead (ns) | clkgen_block | 6.84 | 7.73 | 6.96 | 5 at ff_hot |
-| Phase edge, slowest 10 to 90 % (ns) | clkgen_block | 0.87 | 1.25 | 0.79 | 2 at ss_cold |
-| Clock generator power (uW) | clkgen_block | 0.03 | 0.02 | 0.18 | 2 |
-| Clock generator iterations per clock period | clkgen_block | 1,478 | 1,604 | 1,365 | 150 (missed) |
+| Clock non-overlap gap (ns) | clkgen_block | 15.1 | 22.4 | 12.3 | 10 at ff_hot |
+| Early-phase lead (ns) | clkgen_block | 6.84 | 10.62 | 5.72 | 5 at ff_hot |
+| Phase edge, slowest 10 to 90 % (ns) | clkgen_block | 1.28 | 1.80 | 1.21 | 2 at ss_cold |
+| Clock generator node beyond a rail, worst (mV) | clkgen_block | 13.8 | 19.2 | 17.5 | 50 |
+| Clock generator power (uW) | clkgen_block | 0.03 | 0.02 | 0.14 | 2 |
+| Clock generator iterations per clock period | clkgen_block | 1,377 | 1,442 | 1,230 | 150 (missed) |
 | Comparator hysteresis (mV) | comparator_block | 21.8 | 18.6 | 24.9 | 15 to 30 |
 | Comparator delay, 10 mV overdrive (us) | comparator_block | 0.41 | 0.38 | 0.39 | 5 |
 | Anti-alias droop 67 to 254.1 Hz (dB) | passives | 0.137 | 0.190 | 0.096 | 0.2 at ss_cold |
@@ -89,7 +90,7 @@ The block figures below come from the block benches at each corner (`signoff sim
 | Smoothing pole (kHz) | passives | 1.63 | 1.36 | 1.98 | 1.5 to 2.0 (missed at ss_cold) |
 | Smoothing attenuation at 8.064 kHz (dB) | passives | 14.1 | 15.6 | 12.4 | 12 |
 
-The tone run of the stand-in at tt, with the schematic array, is plotted below by `make plot-tone` (`scripts/plot_tone.py`, from the run's own record).
+The tone run of the stand-in at tt, on the present design with the extracted array and the gate current off (`make standin`, 2026-12-21), is plotted below by `make plot-tone` (`scripts/plot_tone.py`, from the run's own record).
 
 ![Tone run at tt, stand-in](doc/tone_tt.png)
 
@@ -143,14 +144,14 @@ The first record also found the OTA bench reading a common-mode margin of 0 at s
 
 ## 5 Set-up and use
 
-The project needs the tools of this machine kind (xschem, Magic, ngspice 45, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys with read_slang, KLayout for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. `PDK_ROOT` must be set in the environment. On a fresh machine these two commands do the whole set-up. The first builds the netlists, draws and extracts the capacitor array, and runs the channel model and the decoder at typical (`make model`), each on block parameters that its bench first simulates from the kit's transistors, and prints their figures. On one core the build took 8 s in a fresh clone and the two benches 8.5 minutes. The second runs the tests.
+The project needs the tools of this machine kind (xschem, Magic, ngspice 45, Icarus Verilog 13, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys with read_slang, KLayout for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11) and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. `PDK_ROOT` must be set in the environment. On a fresh machine these two commands do the whole set-up. The first builds the netlists, draws and extracts the capacitor array, and runs the channel model and the decoder at typical (`make model`), each on block parameters that its bench first simulates from the kit's transistors, and prints their figures. On one core (`taskset -c 7`, 2026-12-21) the build took 8 s in a fresh clone and the two benches 8.5 minutes. The second runs the tests.
 
 ```
 python3 -m pip install -r requirements.txt && make model
 make test
 ```
 
-The transistor-level tone run is `make tone`. It stops with 'timestep too small' on the kit's PSP 103.6 gate-current model, a limit of the simulator that stands pending under 'tool:' in `signoff/pending` and is explained in `doc/failures.md` (sections 5, 22 and 23).
+The transistor-level tone run is `make tone`. It stops with 'timestep too small' on the kit's PSP 103.6 models: after a long time step into a fast event, such as the comparator regenerating, a Newton iterate of the gate-current model becomes NaN, and no shorter step recovers. With the gate current off the same run completes. The rows that this stops stand pending under 'tool:' in `signoff/pending`, and `doc/failures.md` (sections 5, 22, 23 and 35 to 37) gives the runs behind it.
 
 `make signoff` runs `signoff run signoff/squelch.toml` whole; CI runs it and `signoff run signoff/cap_array.toml` from `.ci/run`, which also prints `signoff/pending`. `make layout` draws the array into `build/layout`, `make extract` writes the netlist that the channel benches simulate, and `make plot-layout` writes `doc/cap_array.png`. The following targets write records into `doc/records/`, failures included.
 
@@ -158,8 +159,8 @@ The transistor-level tone run is `make tone`. It stops with 'timestep too small'
 |---|---|
 | `make record-crossed` | every block bench and startup at the four crossed corners of `benches/crossed.toml` (`crossed.txt`) |
 | `make record-dense` | tone, startup and supply_ripple at every corner on the kit's models with 0.5 us steps and densely listed clock edges, from `benches/dense.toml` (`dense.txt`) |
-| `make standin` | tone, startup and supply_ripple at every corner on the gate-current-off models (`standin.txt`) |
-| `make repro-stop` | the reset-time and clock-edge stops at tt, with and without gate current (`repro_stop.txt`) |
+| `make standin` | tone, startup and supply_ripple at every corner, and the four mismatch samples of supply_ripple at tt, on the gate-current-off models (`standin.txt`) |
+| `make repro-stop` | the comparator bench at slow, cold and 1.32 V with 0.5 us steps, and the reset-time and clock-edge runs of the channel at tt, each with and without gate current (`repro_stop.txt`) |
 | `make record-reltol` | tone and supply_ripple at tt with reltol 1e-3 and abstol 1e-10 against 3e-4 and against 1e-4 (`reltol.txt`) |
 | `make record-rshunt` | tone at tt with rshunt 1e12 and 1e13 (`rshunt.txt`) |
 | `make records` | the passives at every corner and the tone at ss_cold with a source common mode of 0.40 and 0.60 V (`passives.txt`, `source_cm.txt`) |
@@ -167,7 +168,7 @@ The transistor-level tone run is `make tone`. It stops with 'timestep too small'
 
 `make plot-response`, `make plot-match` and `make plot-psrr` rerun the model benches (and the tone bench at ss_cold) and write the datasheet's plots, `make flow` runs the decoder's OpenROAD flow into `build/flow`, and `make reset-test` runs the decoder's reset test.
 
-The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshunt` are a copy of the kit's model files with `swigate` set to 0, made under `build/nogate` by `make nogate-models`; they are never committed and give no signed-off figure. The records of `standin`, `repro-stop`, `record-reltol`, `record-rshunt` and `records` were made with the schematic array and its estimated wire loads, before the array was drawn, and have not been rerun since.
+The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshunt` are a copy of the kit's model files with `swigate` set to 0, made under `build/nogate` by `make nogate-models`; they are never committed and give no signed-off figure. The records of `standin` and `repro-stop` were made on 2026-12-21 on the present design. Those of `record-reltol`, `record-rshunt` and `records` were made with the schematic array and its estimated wire loads, before the array was drawn, and have not been rerun since.
 
 ## 6 Layout of the repository
 
@@ -177,13 +178,13 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 | `spice/` | hand-written levels above them (ladder, squelch) |
 | `layout/` | the capacitor array's Magic script |
 | `benches/` | ngspice decks and the listed bench clock (`clock.inc`); `benches/blocks/` holds the block benches, `benches/repro/` the stop reproductions, and `crossed.toml` and `dense.toml` the configurations of two record targets |
-| `scripts/` | ladder ratios (typed by hand into `xschem/cap_array.sch`, whose netlist `layout/cap_array.tcl` reads), the bench clock's writer, the stand-in and reproduction runners, the build check for the extracted array, the tone and layout plots |
+| `scripts/` | ladder ratios (typed by hand into `xschem/cap_array.sch`, whose netlist `layout/cap_array.tcl` reads), the bench clock's writer, the stand-in and reproduction runners, the build check for the extracted array, the tone, match, response, supply-rejection and layout plots |
 | `measure/` | edge-period, ripple-fit, iteration-count and array-ratio measurements used by the benches, and the batch ngspice runner of the project's own decks |
 | `model/` | the real-number channel model and its Icarus testbenches, the block characterisation and its decks, the model and decoder benches, and the tone bench's run with its comparison against the model |
 | `rtl/` | the CTCSS decoder |
 | `benches/logic/` | the decoder's reset test and its unit testbench |
 | `flow/` | the decoder's OpenROAD flow settings, constraints and script |
-| `tests/` | tests of the measurements, the ratios, the clock, the build check, the model, the characterisation and the decoder testbenches; `tests/faults/` holds planted faults |
+| `tests/` | tests of the measurements, the ratios, the clock, the build check, the model, the characterisation, the plot helpers, the stand-in headers and the decoder testbenches; `tests/faults/` holds planted faults |
 | `signoff/` | sign-off configurations of the channel and of the array, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, failure notes, recorded runs (`doc/records/`), the plots and the array picture |
 

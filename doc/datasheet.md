@@ -52,26 +52,26 @@ The benches drive the channel through 10 kOhm on each input, with 20 ns clock ed
 
 ## 4 Specification
 
-The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). Every figure comes from `signoff run signoff/squelch.toml` on 2026-12-21, with the mirrored array, the NMOS switches at vcmi and the common-mode feedback with gain in its error stage, and the `.ci/run` of that commit (c742115) on a clean clone printed the same figures.
+The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). Every figure comes from `signoff run signoff/squelch.toml --only spec` on 2026-12-21, with the clock generator whose delays are current-starved stages and the model with the comparator-referred offset of the OTAs. The `.ci/run` of this release on a clean clone is given in section 7 of the README.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | From |
 |---|---|---|---|---|---|---|
-| function_tt, period error 10 to 25 ms (%) | at most 5 | stops at 17.63 ms | | | none | extracted array |
-| function, period error 10 to 25 ms (%) | at most 5 | stops at 17.63 ms | stops at 5.95 ms | stops at 15.15 ms | none | extracted array |
-| power (uW) | at most 150 at tt | stops at 17.63 ms | | | none | extracted array |
+| function_tt, period error 10 to 25 ms (%) | at most 5 | stops at 23.62 ms | | | none | extracted array |
+| function, period error 10 to 25 ms (%) | at most 5 | stops at 23.62 ms | stops at 17.80 ms | stops at 1.16 ms | none | extracted array |
+| power (uW) | at most 150 at tt | stops at 23.62 ms | | | none | extracted array |
 | stability_dm, phase margin (deg) | at least 60 | 79.8 | 80.3 | 79.0 | 19.0 | schematic OTA with its loads |
 | stability_cm, phase margin (deg) | at least 45 | 62.3 | 62.0 | 63.3 | 17.0 | schematic OTA with its loads |
-| startup (ms) | at most 5 | stops at 52.8 us | stops at 67.1 us | stops at 42.2 us | none | extracted array |
-| psrr (dB) | at least 40 | 89.06 | 88.68 | 86.16 | 46.16 | extracted array |
-| psrr_mismatch, four samples at tt (dB) | at least 40 | stops, stops, stops, 58.7 | | | 18.7 where measured | extracted array |
-| psrr_stretch (dB, gates nothing) | at least 55 at tt | 89.06 | | | 34.06 | extracted array |
+| startup (ms) | at most 5 | 0.123 | stops at 67.1 us | stops at 42.2 us | none | extracted array |
+| psrr (dB) | at least 40 | 83.78 | 93.14 | 84.65 | 43.78 | extracted array |
+| psrr_mismatch, four samples at tt (dB) | at least 40 | 71.9, 65.9, 67.5, 59.6 | | | 19.6 | extracted array |
+| psrr_stretch (dB, gates nothing) | at least 55 at tt | 83.78 | | | 28.78 | extracted array |
 | flatness, 67.0 to 254.1 Hz (dB) | at most 1.0 | 0.551 | 0.558 | 0.564 | 0.436 | model |
 | attenuation_300, 150 Hz over 300 Hz (dB) | at least 30 | 33.63 | 33.64 | 33.67 | 3.63 | model |
-| tone_edges, period error 60 to 200 ms (%) | at most 5 | 0.603 | 0.358 | 0.486 | 4.40 | model |
+| tone_edges, period error 60 to 200 ms, worst comparator-referred offset (%) | at most 5 | 0.605 | 0.563 | 0.731 | 4.27 | model |
 | psrr_model (dB) | at least 40 | 62.7 | 57.2 | 60.8 | 17.2 | model |
 | tones_named (of 50) | at least 48 | 50 | 50 | 50 | 2 | model and decoder |
 | false_opens (tones) | at most 0 | 0 | 0 | 0 | 0 | model and decoder |
-| model_match, edge error (us) | at most 100 | stops at 17.63 ms | stops at 5.95 ms | stops at 15.15 ms | none | tone bench's transistor run and model |
+| model_match, edge error (us) | at most 100 | stops at 23.62 ms | stops at 17.80 ms | stops at 1.16 ms | none | tone bench's transistor run and model |
 | decoder_bench (failures) | at most 0 | 0 | | | 0 | decoder around the model at tt |
 | decoder_reset (unknown output bits) | at most 0 | 0 | | | 0 | decoder in Icarus |
 | flow_setup, worst slack (ns) | at least 0 | 9.71 (slow) | | | 9.71 | routed decoder, slow and fast |
@@ -79,15 +79,19 @@ The table gives each row of the specification with its limit, its figure at each
 | flow_violations | at most 0 | 0 | | | 0 | routed decoder |
 | array_flatness (dB, signoff/cap_array.toml) | at most 1.0 | 0.503 | 0.504 | 0.503 | 0.496 | extracted array, ideal OTAs |
 
-The rows that stop stand in `signoff/pending` under 'tool:' with their recorded figures. The tone run at tt stops after the first 15.5 ms that model_match judges, and the same comparison on its record reads 5.7 us, but the tone bench fails as a whole. The records of `make record-dense` and `make standin` were made with the earlier design.
+The rows that stop stand in `signoff/pending` under 'tool:' with their stop instants and stand-in figures. The startup row holds its completed run at tt but fails as a whole, because the runs at ss_cold and ff_hot stop in the supply ramp. The tone runs at tt and ss_cold stop after the first 15.5 ms that model_match judges, and the same comparison on their records reads 5.5 and 2.2 us, but the tone bench fails as a whole. The stand-in with the gate current off on the present design (`make standin`, not signed off) reads a period error of 1.02, 1.05 and 0.48 %, 50.95 uW at tt, a startup of 0.123 ms and a supply rejection of 89.08, 90.43 and 91.09 dB at tt, ss_cold and ff_hot, 59.03 to 76.09 dB on the four samples, and a model_match edge error of 4.1, 2.1 and 6.7 us (doc/records/standin.txt).
 
-The model's supply rejection counts each OTA's own coupling, the worst of 20 mismatch seeds with the sign that adds at the output, so it lies below the nominal transistor figure, which holds no mismatch. With the array's wiring mirrored between the halves the nominal transistor runs read 86 to 89 dB, against 46.2 dB at ff_hot with the earlier drawing. The plot below was made by `make plot-psrr` with the earlier design and has not been redrawn.
+The transistor rows judge the 203.5 Hz tone, and all 50 standard tones are judged on the model. The 25 ms transistor run holds at most one rising edge of a 67.0 Hz tone in its 10 to 25 ms window, and at 254.1 Hz it starts with the 257.6 Hz ladder mode (time constant 11.25 ms) still decaying, which the model shows settling from 60 ms.
+
+The OTAs' input offsets reach the comparator through the ladder's DC gains (4.77, 1.83, 4.04, 1.42 and 1.86 from V1 to V5), and the comparator is not trimmed. The model rows (flatness, attenuation_300, tone_edges, tones_named and false_opens) are judged with the comparator-referred offset of the worst of the 20 mismatch seeds that the model bench characterises, run with both signs, of which the worse figure is taken. That offset is -50.7, -47.1 and -53.7 mV at tt, ss_cold and ff_hot, and the least tone that keeps every comparator edge with it, with the 200 mVrms interferer present, is 44.3, 41.1 and 47.0 mVrms at 254.1 Hz, the band frequency with the least ladder gain (model bench, `signoff sim` on 2026-12-21). psrr_model and model_match take no offset, because the first is a small-signal figure and the second compares with a nominal transistor run, which has none.
+
+The model's supply rejection counts each OTA's own coupling, the worst of 20 mismatch seeds with the sign that adds at the output, so it lies below the nominal transistor figure, which holds no mismatch. With the array's wiring mirrored between the halves the nominal transistor runs read 86 to 89 dB, against 46.2 dB at ff_hot with the earlier drawing. The plot below gives the model's rejection from 20 Hz to 4 kHz at each corner, where at every frequency the OTAs' couplings take the signs that add most, with the transistor points of the nominal supply_ripple runs and of the mismatch sample that completed (`make plot-psrr`, 2026-12-21, model benches of this release before its commit; transistor points from the signoff run of the drawn core's changes). Its lowest point, 53.5 dB at ss_cold, lies at 255 Hz, where the ladder's gain peaks.
 
 ![Supply rejection at each corner](psrr.png)
 
 ## 5 Filter response
 
-The response below is the model's, from the input pins to the ladder output, with the anti-alias section, the capacitances of the extracted array and each OTA's lowest gain of 20 mismatch seeds at each corner. The passband ripple is that of the 0.5 dB prototype plus the anti-alias droop. The plot was made by `make plot-response` with the earlier array and common-mode feedback and has not been redrawn; the rows above give the present figures, whose flatness differs from the plotted run by at most 0.002 dB and whose attenuation at 300 Hz is 0.10 to 0.13 dB higher.
+The response below is the model's, from the input pins to the ladder output, with the anti-alias section, the capacitances of the extracted array and each OTA's lowest gain of 20 mismatch seeds at each corner. The left panel runs from 20 Hz to 4 kHz, where the stopband and the ladder's notches at 308 and 428 Hz can be read, and the panels beside it show the passband ripple and the fall to 300 Hz. The passband ripple is that of the 0.5 dB prototype plus the anti-alias droop. The plot was made by `make plot-response` on 2026-12-21 from the model benches of this release before its commit, whose flatness and attenuation at 300 Hz are those of the rows above. Near 4 kHz the clock image at 8,064 Hz less the tone enters the fit and reads about 0.4 dB high.
 
 ![Model response at each corner](response.png)
 
@@ -99,6 +103,10 @@ The model's parameters at each corner come from the block simulations that the m
 | OTA supply coupling referred to the input, largest of 5 positions and 20 seeds (dB) | -84.7 | -75.3 | -82.0 |
 | OTA output common-mode error at rest, sense held at the output average, mean and sigma over 5 positions and 20 seeds (mV) | 0.03, 1.72 | 0.02, 1.71 | -0.03, 1.74 |
 | OTA output common-mode error at rest, worst of 5 positions and 20 seeds (mV) | 4.95 | 4.92 | 4.92 |
+| OTA input offset, sigma over 5 positions and 20 seeds (mV) | 3.43 | 3.33 | 3.51 |
+| Comparator-referred offset of the OTAs, sigma over 20 seeds (mV) | 25.9 | 24.7 | 27.0 |
+| Comparator-referred offset applied to the model rows, worst seed (mV) | -50.7 | -47.1 | -53.7 |
+| Least tone at 254.1 Hz that keeps every edge with that offset (mVrms) | 44.3 | 41.1 | 47.0 |
 | Comparator thresholds, rising and falling (mV) | 10.95, -10.88 | 9.32, -9.30 | 12.50, -12.37 |
 | Comparator delay, 10 mV overdrive (us) | 0.41 | 0.38 | 0.39 |
 | Anti-alias poles (Hz) | 1,767 and 2,952 | 1,496 and 2,505 | 2,113 and 3,527 |
@@ -106,7 +114,7 @@ The model's parameters at each corner come from the block simulations that the m
 
 ## 6 Tone run
 
-The model steps at each clock phase. The anti-alias section is integrated exactly for an input that is linear between steps, with the ladder's input capacitor on its output in phase 2. The ladder follows the charge balance of each summing node with the OTA's finite gain and input-referred supply coupling, and the smoothed output is one exponential between steps, so that each comparator edge is placed at its exact threshold crossing plus the comparator's delay. The plot compares the model with the channel on transistors over the model_match run at ss_cold of the earlier design, where that run completed (`make plot-match`); with the present design the tone run at ss_cold stops at 5.95 ms, and the plot has not been redrawn.
+The model steps at each clock phase. The anti-alias section is integrated exactly for an input that is linear between steps, with the ladder's input capacitor on its output in phase 2. The ladder follows the charge balance of each summing node with the OTA's finite gain and input-referred supply coupling, and the smoothed output is one exponential between steps, so that each comparator edge is placed at its exact threshold crossing plus the comparator's delay. The plot compares the model with the channel on transistors at ss_cold, from the tone bench of the signoff run of 2026-12-21, whose transistor run stops at 17.80 ms after the 15 ms that model_match compares (`scripts/plot_match.py` on that run folder; `make plot-match` reruns the bench). Over those 15 ms the rising edges of the two lie within 2.2 us of each other.
 
 ![Tone run, transistors against the model](tone_match.png)
 
@@ -159,7 +167,7 @@ Two parts of that check are left out and stand in `signoff/pending`. The router 
 
 ## 8 Power, area and run times
 
-The tone run at tt stops before its end on the kit's models, so power has no signed-off figure. A 2 ms scratch run of the tone deck with the present design reads 50.8 uW at tt and 57.8 uW at ff_hot, and the dense record of the earlier design 51.1 uW at tt, against the 150 uW limit.
+The tone run at tt stops before its end on the kit's models, so power has no signed-off figure. 2 ms scratch runs of the tone deck with the present design read 50.8, 44.2 and 57.7 uW at tt, ss_cold and ff_hot, and the stand-in with the gate current off 50.95 uW at tt, against the 150 uW limit. The clock generator draws 0.03 uW at tt (clkgen bench).
 
 The drawn part of the channel is the capacitor array, 288.7 by 385.0 um (0.111 mm2), shown below as drawn by `layout/cap_array.tcl` (`make plot-layout`). The other cells of the channel are schematics. The routed decoder's core is 176 by 174 um.
 

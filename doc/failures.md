@@ -187,3 +187,31 @@ With the mirrored array, the NMOS switches and the new common-mode feedback, the
 ## 32 CPU time of CI
 
 The `.ci/run` of this release printed 238.6 CPU minutes on 8 cores, against the 210 that keep a 2-core machine inside CI's two hours. Taking model_match from the tone run removed a second transistor run at every corner, but the drawn core's changes moved the stops of section 31 so that every nominal supply_ripple run now completes and the tone runs at tt and ff_hot run 10 and 14 ms further. The transient benches keep their locked lengths, and the channel costs 1,183 to 1,423 Newton iterations per clock period against the plan's 600; the clock generator's edge cascade, about half of that count, is the next place to cut. Eight runs sharing the machine also raise the cost of each iteration above what a 2-core machine sees, but no 2-core run was timed.
+
+## 33 Clock generator past the rails
+
+The lead and hold delays were pairs of long-channel inverters (0.15/4 and 0.15/6 um), each driving the next long gate. At every clock edge the sharp input edge reached the weakly driven output through the long device's gate-drain capacitance, which is a large part of that output's load, and pushed it past a rail. The clkgen bench now prints the worst excursion over every output and internal node of its timing run and names the node in its log. On the old cell a scratch copy of the bench read 487 mV at tt and 573 mV at ff_hot, on hold2_d and hold1_d.
+
+Each delay is now a current-starved inverter. A minimum switching device drives a 4 by 4 um MIM capacitor through a long device whose gate sits on a rail (NMOS 0.15/10 um for the lead, PMOS 0.15/5 um for the hold), and a minimum inverter squares the ramp. The switching devices' gate-drain capacitance is about 1 % of the load, and no long gate sees a fast edge. Only the edge that turns a phase off is starved, so a late phase now turns on within 0.3 to 0.9 ns of its early phase where it lagged by 9 ns. The lead stage takes p1eb, p1 is squared from it and p1b follows p1, which removes one inverter from each delay path and two from each hold path. The clkgen bench reads 13.8, 19.2 and 17.5 mV of excursion at tt, ss_cold and ff_hot, a gap of 12.3 ns and a lead of 5.72 ns at ff_hot, and edges of 1.80 ns at ss_cold (signoff sim of clkgen_block at each corner).
+
+The count of Newton iterations per clock period did not come down as the review hoped. Three attempts were run on 2 ms scratch tone runs at tt, against 1,265 for the old cell. Starving both edges of each delay (MIM capacitors of 6 by 6 um) raised it to 1,731, and the same cell with shorter delays read 1,407. Starving only the turn-off edge gave 1,081, but its lead was 4.06 ns at ff_hot, short of 5 ns, and lengthening the lead device from 6 to 8 um, with nothing else changed, read 1,382. Drivers of 0.6/1.5 um in place of 0.9/2.25 um, whose softer edges stay within 2 ns at ss_cold, read 1,124 to 1,251 over four lead lengths, against 1,303 to 1,457 with the larger drivers. Accepted time points per clock period stayed at 197 to 198 in every case, and the spread between near-identical cells shows that a single 2 ms run resolves the count only to about 15 %. The cell as built reads 1,251, 1,381 and 1,488 at tt, ss_cold and ff_hot against 1,265, 1,482 and 1,476 for the old cell on the same runs. On the full 15.5 ms supply_ripple runs of the sign-off run the count fell from 1,223, 1,423 and 1,333 to 1,054, 1,153 and 1,100 at tt, ss_cold and ff_hot, and on the four mismatch samples to 1,000 to 1,111, and the startup run at tt, which now completes, reads 972. The 900 aimed at is still missed and stays listed in `signoff/pending`.
+
+A scratch run with ideal 54 fF capacitors in place of the MIM devices, to see whether their 55 mOhm series resistance cost steps, stopped at 1.13 ms with a NaN, as in section 5, so it gave no count.
+
+## 34 Comparator-referred offset missing from the model
+
+The model carried no offset, although each OTA's input offset reaches the comparator through the ladder's DC gains (4.77, 1.83, 4.04, 1.42 and 1.86 from V1 to V5). The characterisation now reads each seed's input offset at every ladder position from the operating point of the OTA deck that it already runs, solves the DC gains from the ladder's charge balance with the characterised capacitors, and forms each seed's comparator-referred offset. Over 20 seeds it reads a sigma of 25.9, 24.7 and 27.0 mV at tt, ss_cold and ff_hot (3.43, 3.33 and 3.51 mV per OTA). The model bench runs with the seed whose offset is largest, both as drawn and mirrored, and keeps the worse figure of each row: -50.7, -47.1 and -53.7 mV. Every model row holds with it, and the least tone that keeps every edge is 44.3, 41.1 and 47.0 mVrms at 254.1 Hz, the band frequency with the least ladder gain. model_match keeps zero offset, because the transistor run it is compared with has no random offset. The comparator's own random offset is not in the model, because the comparator is not characterised over seeds.
+
+The nominal OTA run of the characterisation took 36 s because each of its four analyses found its operating point from zero through gmin stepping. One operating point now starts all of them, which costs 13 s and gives the same figures.
+
+## 35 Scratch models overridden by a kit include
+
+A comparator deck at slow, cold and 1.32 V stopped at 25.8505 ms on the gate-off models too, and its operating point matched the kit run to 15 digits. It had been made from a deck that signoff wrote, with only the `.lib` lines moved to the scratch folder, and it still read the kit's `sg13g2_bondpad.lib`, which loaded the kit's sg13_lv cards with the gate current on: a test NMOS of 8/2 um drew 2.36 nA of gate current at 1.32 V with that include and about 2.6 pA without it. Every model file of a diagnosis deck now comes from the scratch folder, as `scripts/repro_stop.sh` and `scripts/standin.py` already did, so their records are not affected. A diagnosis made by hand on a deck that signoff wrote, with only its `.lib` lines swapped, ran with the gate current on; such diagnoses among the earlier notes have not been rechecked.
+
+## 36 Stop reproductions on the present design
+
+The first-cut reset patch no longer applied after the NMOS switches at vcmi and the new common-mode feedback, so `make repro-stop` stopped at its patch step. It was remade for the present cells, keeping the NMOS switches at vcmi. The whole-channel edge reproduction at tt, which stopped at 1.24012 ms, now runs through 1.3 ms on the kit's models as its stop instant moved with the netlist, and it is kept in the record as it is. The comparator reproduction at slow, cold and 1.32 V with 0.5 us steps (`benches/repro/comparator.sp`) stops at 25.8505 ms with the kit's models and completes with the gate current off.
+
+## 37 Stop instants with the rebuilt clock generator
+
+With the clock generator of section 33 the stops of section 31 moved again (signoff run of 2026-12-21). Every supply_ripple run now completes, the four mismatch samples included (71.9, 65.9, 67.5 and 59.6 dB), so psrr_mismatch left the pending list, and the startup run at tt completes with 0.123 ms. The nominal supply rejection reads 83.78, 93.14 and 84.65 dB at tt, ss_cold and ff_hot, against 89.06, 88.68 and 86.16 dB with the old clock generator. The startup runs at ss_cold and ff_hot still stop in the supply ramp, at the same 67.1 and 42.2 us as before, where the clock generator has not yet started. The tone runs stop at 23.62 ms (tt), 17.80 ms (ss_cold) and 1.16 ms (ff_hot). The model comparison on the stopped records at tt and ss_cold, whose first 15.5 ms are complete, reads 5.5 and 2.2 us, but the tone command fails as a whole and its rows stay pending under 'tool:'.
