@@ -262,8 +262,10 @@ plot-match: all
 plot-psrr: plot-response
 	rm -rf build/plot/psrr
 	$(PYTHON) scripts/plot_psrr.py $(PLOT_MODEL) --work build/plot/psrr --out doc/psrr.png \
-	  --point "tt=89.06" --point "ss_cold=88.68" --point "ff_hot=86.16" --point "tt, mismatch sample 4=58.72" \
-	  --points-run "supply_ripple, signoff run of 2026-12-21" \
+	  --point "tt=83.78" --point "ss_cold=93.14" --point "ff_hot=84.65" \
+	  --point "tt, mismatch sample 1=71.92" --point "tt, mismatch sample 2=65.94" \
+	  --point "tt, mismatch sample 3=67.45" --point "tt, mismatch sample 4=59.64" \
+	  --points-run "supply_ripple, signoff run of 2026-12-21 with the rebuilt clock generator" \
 	  --title "$$(printf 'supply rejection of the channel model, parameters at each corner\n(signoff sim of bench model, make plot-psrr, %s)' "$(PLOT_RUN)")"
 
 # Two runs at a time (REPRO_JOBS); the channel runs take several minutes each.

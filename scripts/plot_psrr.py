@@ -110,7 +110,7 @@ def transistor_point(text):
 # ----------------------------------------------------------------------------
 
 def plot(freqs, curves, rows, points, points_run, title, out):
-    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    figure, axis = plt.subplots(figsize=(8.4, 3.6), dpi=100)
     colours = {}
     for corner, rejection in curves.items():
         line, = axis.semilogx(freqs, rejection, linewidth=0.9,
@@ -132,8 +132,8 @@ def plot(freqs, curves, rows, points, points_run, title, out):
     axis.set_ylabel("supply rejection at the ladder output (dB)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.grid(True, which="both", linewidth=0.25)
-    axis.legend(fontsize=5.5, loc="lower left", title=f"transistor points: {points_run}",
-                title_fontsize=5.5)
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0),
+                title=f"transistor points:\n{points_run}", title_fontsize=6)
     axis.set_title(title, fontsize=7.5)
     figure.tight_layout()
     figure.savefig(out)

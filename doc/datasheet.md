@@ -85,7 +85,7 @@ The transistor rows judge the 203.5 Hz tone, and all 50 standard tones are judge
 
 The OTAs' input offsets reach the comparator through the ladder's DC gains (4.77, 1.83, 4.04, 1.42 and 1.86 from V1 to V5), and the comparator is not trimmed. The model rows (flatness, attenuation_300, tone_edges, tones_named and false_opens) are judged with the comparator-referred offset of the worst of the 20 mismatch seeds that the model bench characterises, run with both signs, of which the worse figure is taken. That offset is -50.7, -47.1 and -53.7 mV at tt, ss_cold and ff_hot, and the least tone that keeps every comparator edge with it, with the 200 mVrms interferer present, is 44.3, 41.1 and 47.0 mVrms at 254.1 Hz, the band frequency with the least ladder gain (model bench, `signoff sim` on 2026-12-21). psrr_model and model_match take no offset, because the first is a small-signal figure and the second compares with a nominal transistor run, which has none.
 
-The model's supply rejection counts each OTA's own coupling, the worst of 20 mismatch seeds with the sign that adds at the output, so it lies below the nominal transistor figure, which holds no mismatch. With the array's wiring mirrored between the halves the nominal transistor runs read 86 to 89 dB, against 46.2 dB at ff_hot with the earlier drawing. The plot below gives the model's rejection from 20 Hz to 4 kHz at each corner, where at every frequency the OTAs' couplings take the signs that add most, with the transistor points of the nominal supply_ripple runs and of the mismatch sample that completed (`make plot-psrr`, 2026-12-21, model benches of this release before its commit; transistor points from the signoff run of the drawn core's changes). Its lowest point, 53.5 dB at ss_cold, lies at 255 Hz, where the ladder's gain peaks.
+The model's supply rejection counts each OTA's own coupling, the worst of 20 mismatch seeds with the sign that adds at the output, so it lies below the nominal transistor figure, which holds no mismatch. With the array's wiring mirrored between the halves the nominal transistor runs read 86 to 89 dB, against 46.2 dB at ff_hot with the earlier drawing. The plot below gives the model's rejection from 20 Hz to 4 kHz at each corner, where at every frequency the OTAs' couplings take the signs that add most, with the transistor points of the nominal supply_ripple runs and of the four mismatch samples from the signoff run of this release (`scripts/plot_psrr.py`, as `make plot-psrr` calls it, on the model benches that `make plot-response` ran on 2026-12-21). Its lowest point, 53.5 dB at ss_cold, lies at 255 Hz, where the ladder's gain peaks.
 
 ![Supply rejection at each corner](psrr.png)
 
