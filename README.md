@@ -19,7 +19,7 @@ The whole channel runs through its transistor-level transients only in part. Wit
 
 ## 2 Results
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from `signoff run signoff/squelch.toml --only spec` on 2026-12-21 (8 cores, working tree of this release), with the clock generator of failure notes section 33 and the model with the comparator-referred offset of section 34, on the kit's models with the extracted capacitor array and the other cells from their schematics. The `.ci/run` of this release on a clean clone is given in section 7. The stand-in column comes from `make standin` (doc/records/standin.txt) on the present design, with the gate current off, and is not signed off. The record-dense column comes from `make record-dense` (doc/records/dense.txt), made with the design before the mirrored array, and is not signed off either.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from `signoff run signoff/squelch.toml --only spec` on 2026-12-21 (8 cores, working tree of this release), with the clock generator of failure notes section 33 and the model with the comparator-referred offset of section 34, on the kit's models with the extracted capacitor array and the other cells from their schematics. The `.ci/run` of this release (commit a9a333e) on a clean clone printed the same figures (section 7). The stand-in column comes from `make standin` (doc/records/standin.txt) on the present design, with the gate current off, and is not signed off. The record-dense column comes from `make record-dense` (doc/records/dense.txt), made with the design before the mirrored array, and is not signed off either.
 
 | Row | Limit | Worst figure, kit models | Corner | Margin | Runs that stop (kit models) | make record-dense, kit models, earlier design | Stand-in, present design |
 |---|---|---|---|---|---|---|---|
@@ -190,19 +190,22 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 
 ## 7 Run time
 
-The plan budgets 600 Newton iterations per clock period on the whole channel. The channel benches read 1,183 to 1,423 on the supply_ripple runs of this release, about twice the budget; the clock generator alone reads 1,365 to 1,604 on its own bench (failure notes, sections 13 and 16). Each transient bench's time limit is set from that rate: 75 minutes for tone, whose command also characterises the model, 45 for supply_ripple and 30 for startup.
+The plan budgets 600 Newton iterations per clock period on the whole channel, and the rebuilt clock generator aimed at 900. The channel benches read 1,000 to 1,153 on the supply_ripple runs of this release and 972 on the startup run at tt, against 1,183 to 1,423 with the old clock generator; the clock generator alone reads 1,230 to 1,442 on its own bench (failure notes, sections 13, 16 and 33). Each transient bench's time limit is set from that rate: 75 minutes for tone, whose command also characterises the model, 45 for supply_ripple and 30 for startup.
 
-`.ci/run` prints its own CPU time, the user and system time of every child, as its last line. On a clean clone of this release it took 2,770 s on 8 cores with nothing else running and printed 14,316 s (238.6 CPU minutes), over the 210 CPU minutes that keep a 2-core machine inside CI's two hours: at CPU time over two, a 2-core run would take about 119 minutes. It was not timed on 2 cores, where each Newton iteration costs less than with eight runs sharing the memory. Of the 2,770 s, the tests took 86 s, `signoff run signoff/cap_array.toml` about 40 s, the specification rows of `signoff/squelch.toml` 1,971 s and its three planted faults 676 s.
+`.ci/run` prints its own CPU time, the user and system time of every child, as its last line. On a clean clone of this release (commit a9a333e) it took 3,140 s on 8 cores with nothing else running and printed 14,220 s (237.0 CPU minutes), over the 210 CPU minutes that keep a 2-core machine inside CI's two hours: at CPU time over two, a 2-core run would take about 119 minutes. It was not timed on 2 cores, where each Newton iteration costs less than with eight runs sharing the memory. Of the 3,140 s, the tests took 123 s, `signoff run signoff/cap_array.toml` about 40 s, the specification rows of `signoff/squelch.toml` 2,251 s and its three planted faults 726 s.
 
-The runs below cost most of it, each on one core for the time given (wall time of each run in that CI run).
+The runs below cost most of it, each on one core for the time given (wall time of each run in that CI run, from its run folders).
 
 | Run | Time (s) | Note |
 |---|---|---|
-| supply_ripple at tt, ss_cold, ff_hot | 1,219, 1,516, 1,244 | all three complete now; at tt the earlier release stopped at 12.09 ms |
-| supply_ripple, four mismatch samples at tt | 724, 668, 147, 1,106 | samples 1 to 3 stop at 8.99, 8.12 and 1.05 ms |
-| tone at tt, ss_cold, ff_hot, with the model's characterisation | 1,517, 719, 1,416 | stops at 17.63, 5.95 and 15.15 ms, against 7.86 ms, none and 1.16 ms before |
-| model at tt, ss_cold, ff_hot | 270, 277, 430 | characterisation of the OTAs over 20 seeds |
-| decoder flow, 2 threads | 524 | |
-| planted faults (ota_loop, model and decoder benches again) | 676 | |
+| supply_ripple at tt, ss_cold, ff_hot | 1,223, 1,257, 1,293 | all three complete |
+| supply_ripple, four mismatch samples at tt | 1,244, 1,323, 1,171, 985 | all four complete now; three stopped at 8.99, 8.12 and 1.05 ms before |
+| tone at tt, ss_cold, ff_hot, with the model's characterisation | 1,982, 1,747, 312 | stops at 23.62, 17.80 and 1.16 ms, against 17.63, 5.95 and 15.15 ms before |
+| startup at tt, ss_cold, ff_hot | 640, 22, 19 | tt completes now; ss_cold and ff_hot stop in the supply ramp |
+| model at tt, ss_cold, ff_hot | 267, 241, 398 | characterisation of the OTAs over 20 seeds, then the rows with both signs of the worst offset |
+| decoder bench | 189 | |
+| decoder flow, 2 threads | 430 | |
+| planted faults (ota_loop, model and decoder benches again) | 726 | |
 
-The changes of this release moved the cost as follows. model_match no longer runs the tone deck a second time for 15.5 ms at each corner (1,137 s at ss_cold in the earlier release); the tone bench's comparison characterises the model with two seeds and the nominal OTA, about 100 s a corner. The NMOS switches cut the iterations per clock period of a 2 ms tone run at tt from 1,284 to 1,275, and the common-mode feedback's three added devices per OTA left it at 1,265 to 1,271. The mirrored array changes no count (supply_ripple at tt 1,229 before and 1,223 after the feedback change). The rest comes from stop instants that moved: the tone runs at tt and ff_hot now run 10 and 14 ms further before they stop, and every nominal supply_ripple run completes. The CPU time stands in `signoff/pending` as the project's own row.
+The changes of this release moved the cost as follows. The rebuilt clock generator cut the iterations per clock period of the supply_ripple runs by 14 to 19 % (1,223 to 1,054 at tt, 1,423 to 1,153 at ss_cold, 1,333 to 1,100 at ff_hot). More of the channel's transients now run to their end or further before they stop: the four mismatch samples and the startup run at tt complete, and the tone runs at tt and ss_cold run 6 and 12 ms further. The CPU time moved from 238.6 to 237.0 minutes. The model bench now runs its rows with both signs of the worst comparator-referred offset, and its nominal OTA's characterisation fell from 36 to 13 s; its runs took 241 to 398 s against 270 to 430 s before. The CPU time stands in `signoff/pending` as the project's own row.
+

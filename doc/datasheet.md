@@ -52,7 +52,7 @@ The benches drive the channel through 10 kOhm on each input, with 20 ns clock ed
 
 ## 4 Specification
 
-The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). Every figure comes from `signoff run signoff/squelch.toml --only spec` on 2026-12-21, with the clock generator whose delays are current-starved stages and the model with the comparator-referred offset of the OTAs. The `.ci/run` of this release on a clean clone is given in section 7 of the README.
+The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). Every figure comes from `signoff run signoff/squelch.toml --only spec` on 2026-12-21, with the clock generator whose delays are current-starved stages and the model with the comparator-referred offset of the OTAs. The `.ci/run` of this release (commit a9a333e) on a clean clone printed the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | From |
 |---|---|---|---|---|---|---|
@@ -173,15 +173,15 @@ The drawn part of the channel is the capacitor array, 288.7 by 385.0 um (0.111 m
 
 ![Capacitor array](cap_array.png)
 
-The figures below are wall times in the `.ci/run` of 2026-12-21 on 8 cores of this machine, each run on one ngspice thread beside the others.
+The figures below are wall times in the `.ci/run` of this release (2026-12-21, commit a9a333e) on 8 cores of this machine, each run on one ngspice thread beside the others.
 
 | Run | Time |
 |---|---|
-| model bench at one corner (characterisation of the array, OTAs over 20 seeds, comparator and passives, then the model) | 270 to 430 s |
-| tone bench at one corner (characterisation, then the transistor run to its stop and the model) | 719 to 1,517 s |
-| supply_ripple at one corner, 15.5 ms | 1,219 to 1,516 s |
-| decoder bench (characterisation at tt, 50 tones and the interferer alone, reset test) | 224 s |
-| decoder flow, synthesis to routed layout and timing, 2 threads | 524 s |
-| `.ci/run` on a clean clone: build, 209 tests, both sign-off configurations | 2,770 s (238.6 CPU minutes) |
-| of which the specification rows of `signoff/squelch.toml` | 1,971 s |
-| of which its three planted faults | 676 s |
+| model bench at one corner (characterisation of the array, OTAs over 20 seeds, comparator and passives, then the model with both signs of the worst offset) | 241 to 398 s |
+| tone bench at one corner (characterisation, then the transistor run to its stop and the model) | 312 to 1,982 s |
+| supply_ripple at one corner or mismatch sample, 15.5 ms | 985 to 1,323 s |
+| decoder bench (characterisation at tt, 50 tones and the interferer alone with both signs of the offset, reset test) | 189 s |
+| decoder flow, synthesis to routed layout and timing, 2 threads | 430 s |
+| `.ci/run` on a clean clone: build, 257 tests, both sign-off configurations | 3,140 s (237.0 CPU minutes) |
+| of which the specification rows of `signoff/squelch.toml` | 2,251 s |
+| of which its three planted faults | 726 s |
