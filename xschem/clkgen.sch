@@ -26,8 +26,9 @@ capacitors, each squared by a minimum inverter. Only the edge that turns a
 phase off is starved, so a late phase turns on with its early phase. The
 long devices have their gates on the rails and the switching devices are
 minimum size, so no delay node is pushed past a rail through a gate-drain
-capacitance. The late phase waits for the early line and each hold for its
-own late line, so the order holds whatever the load.} -160 160 0 0 0.2 0.2 {}
+capacitance. The late phase waits for the early line, and each hold starts
+from its late line p1 or p2, whose complement follows one driver later; the
+hold delay covers that driver's edge at the 200 fF the lines are sized for.} -160 160 0 0 0.2 0.2 {}
 T {Clock input
 ----------------------------------------} -160 250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 340 0 0 {name=MNCKB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -75,7 +76,7 @@ C {lab_pin.sym} 220 1010 0 1 {name=l25 lab=p1eb}
 C {lab_pin.sym} 180 1040 0 0 {name=l26 lab=enable1}
 C {lab_pin.sym} 220 1070 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 220 1040 0 1 {name=l28 lab=vss}
-T {drives 200 fF in 1.8 ns at ss_cold; softer edges cost fewer Newton steps} 140 1090 0 0 0.18 0.18 {}
+T {drives 200 fF in 1.8 ns at ss_cold, within the 2 ns edge budget} 140 1090 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1040 0 0 {name=MPE1DB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1010 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 600 1040 0 0 {name=l30 lab=enable1}

@@ -200,10 +200,20 @@ end
 * each edge. A node pushed past a rail through a gate-drain capacitance
 * forward-biases the drain junctions of its driver.
 
+* A node missing from the record leaves above and below at their marker, and
+* the run ends with an error rather than a figure over fewer nodes.
 let excursion = -1
+let listed    = 0
+let read      = 0
 foreach node p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb xclock.clock_b xclock.enable1 xclock.enable2 xclock.pull_up1 xclock.pull_up2 xclock.lead1 xclock.lead2 xclock.lead1_n xclock.lead2_n xclock.late1_b xclock.late2_b xclock.hold1_d xclock.hold2_d xclock.hold1_p xclock.hold2_p xclock.hold1 xclock.hold2 xclock.reset xclock.reset_b
-  let above = vecmax(v($node) - v(vdd))
-  let below = -vecmin(v($node))
+  let listed = listed + 1
+  let above  = -1e9
+  let below  = -1e9
+  let above  = vecmax(v($node) - v(vdd))
+  let below  = -vecmin(v($node))
+  if above > -1e8 & below > -1e8
+    let read = read + 1
+  end
   if above > excursion
     let excursion = above
     set excursion_node = "$node above vdd"
@@ -212,6 +222,10 @@ foreach node p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb xclock.clock_b xclock.enab
     let excursion = below
     set excursion_node = "$node below vss"
   end
+end
+if read < listed
+  echo "error: $&read of $&listed nodes read for the excursion beyond a rail"
+  quit 1
 end
 echo "worst excursion beyond a rail: $excursion_node"
 

@@ -215,3 +215,9 @@ The first-cut reset patch no longer applied after the NMOS switches at vcmi and 
 ## 37 Stop instants with the rebuilt clock generator
 
 With the clock generator of section 33 the stops of section 31 moved again (signoff run of 2026-12-21). Every supply_ripple run now completes, the four mismatch samples included (71.9, 65.9, 67.5 and 59.6 dB), so psrr_mismatch left the pending list, and the startup run at tt completes with 0.123 ms. The nominal supply rejection reads 83.78, 93.14 and 84.65 dB at tt, ss_cold and ff_hot, against 89.06, 88.68 and 86.16 dB with the old clock generator. The startup runs at ss_cold and ff_hot still stop in the supply ramp, at the same 67.1 and 42.2 us as before, where the clock generator has not yet started. The tone runs stop at 23.62 ms (tt), 17.80 ms (ss_cold) and 1.16 ms (ff_hot). The model comparison on the stopped records at tt and ss_cold, whose first 15.5 ms are complete, reads 5.5 and 2.2 us, but the tone command fails as a whole and its rows stay pending under 'tool:'.
+
+## 38 Rail-excursion figure over a missing node
+
+The clkgen bench's excursion loop named its nodes in a list, and a name missing from the record (a node renamed in the schematic, say) made ngspice print an error for that node, skip it and still print excursion_mv with exit 0. A scratch copy of the bench with one node that does not exist did exactly that. Each node now starts from a marker value, the loop counts the nodes it read, and the run ends with exit 1 and an error line when any listed node was not read; the same scratch copy now exits 1 with "29 of 30 nodes read".
+
+The rebuilt clock generator starts each hold from its late line p1 or p2, and the complement p1b or p2b follows one driver later, where the old cell took the hold from the last of the two. The hold delay (12.3 ns of gap at ff_hot) covers that driver's edge at the 200 fF the lines are sized for, but the order no longer holds whatever the load. Taking the hold from the complement needs one more inverter in each hold path and a netlist change, which moves every stop instant and needs its own sign-off run; it was not made in this release.
