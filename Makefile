@@ -15,7 +15,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist ladder layout extract array-in-place plot-layout test tone signoff records record-cm record-passives clean \
         nogate-models repro-stop standin plot-tone record-rshunt record-reltol record-crossed record-dense \
-        record-match plot-response plot-match plot-psrr
+        record-match record-psrr-samples plot-response plot-match plot-psrr
 
 all: netlist ladder layout extract array-in-place
 
@@ -199,6 +199,19 @@ record-cm: all
 	  signoff sim $(CONFIG) tone --corner ss_cold --at vcm=0.4,0.6; } \
 	  > doc/records/source_cm.txt 2>&1 || true
 	@cat doc/records/source_cm.txt
+
+# supply_ripple on twelve fixed-seed mismatch samples at one corner, three
+# times the locked row's four; the samples run eight at a time.
+SAMPLES_CORNER ?= ff_hot
+
+record-psrr-samples: all
+	@mkdir -p doc/records
+	{ echo "Written by make record-psrr-samples: signoff sim of bench supply_ripple at $(SAMPLES_CORNER), nominal and 12 fixed-seed mismatch samples (seeds 1 to 12), kit models, tree $$(git describe --always --dirty)."; \
+	  signoff sim $(CONFIG) supply_ripple --corner $(SAMPLES_CORNER) --samples 12 -j 8 --out build/record/psrr_samples.$(SAMPLES_CORNER); \
+	  for run in $$(ls -d build/record/psrr_samples.$(SAMPLES_CORNER)/spec/supply_ripple/* | sort -V); do \
+	    echo "$$(basename $$run): $$(grep -h '^psrr_db' $$run/post.log 2>/dev/null || grep -h -m1 'Timestep too small' $$run/run.log || echo 'no figure')"; \
+	  done; } > doc/records/psrr_samples.$(SAMPLES_CORNER).txt 2>&1 || true
+	@cat doc/records/psrr_samples.$(SAMPLES_CORNER).txt
 
 # ----------------------------------------------------------------------------
 # Diagnosis of transient stops
