@@ -235,7 +235,7 @@ $(NOGATE)/.made:
 
 # The channel rows' stand-in while the kit's models stop ngspice: the tone,
 # startup and supply_ripple decks at every corner, and supply_ripple's mismatch
-# samples at tt, with the gate current off.
+# samples at the corners of its row, with the gate current off.
 standin: all nogate-models
 	@mkdir -p doc/records
 	{ echo "Written by make standin: scripts/standin.py, every channel deck at every corner on the scratch models with the PSP gate current off (swigate 0). Stand-in figures, not signed off."; \

@@ -14,7 +14,7 @@
 .subckt stage vdd p1 p1b p2 p2b ca=1p csum=0 cload=0 filter=0
 
 Ibias   vdd     ibias   1u
-Xbias   vdd     0       ibias   vbp     vbpc    vbnc    vbn     vcmi    vcmo    bias
+Xbias   vdd     0       ibias   vbp     vbpc    vbnc    vbn     vcmi    vcmo    vsw     bias
 Vsupply vdd     vdda    0
 Xota    vdda    0       inp     inn     ap      an      vbp     vbpc    vbnc    vbn
 +       vcmo    p1      p1b     p2      p2b     0       vdd     ota

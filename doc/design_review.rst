@@ -453,6 +453,12 @@ it. A case marked open is also on the pending list that CI prints.
      - 70 dB applies to the nominal runs; the samples keep the
        specification's 40 dB and are printed.
      - supply_ripple and its four samples
+   * - V1
+     - At ff_hot, swn gate current from gates at vdd follows the ripple
+       and differs between the halves: mismatch samples read 34.0 dB.
+     - high
+     - Every swn gate line swings to vsw, a quiet rail.
+     - psrr_mismatch; make record-psrr-samples
 
 2 Cases that hold
 =================

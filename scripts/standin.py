@@ -33,17 +33,25 @@ def configuration():
     for row in limits.get("spec", []):
         if "samples" in row:
             name = row["figure"].split(".")[0]
-            samples[name] = max(samples.get(name, 0), int(row["samples"]))
+            count, names = samples.get(name, (0, []))
+            for corner in row.get("corners", ["tt"]):
+                if corner not in names:
+                    names.append(corner)
+            samples[name] = (max(count, int(row["samples"])), names)
     return config, limits["corner"], benches, samples
 
 
-# Mismatch samples run at the typical corner, as signoff runs them: the
-# mismatch sections of every library but the diodes', and one seed a sample.
-def sample_corners(corners, count):
-    typical = next((corner for corner in corners if corner["name"] == "tt"), None)
-    if typical is None:
-        raise SystemExit("no typical corner for the mismatch samples")
-    return [dict(typical, name=f"tt_sample_{seed}", seed=seed) for seed in range(1, count + 1)]
+# Mismatch samples run at the corners that their row names, the typical one
+# where it names none, as signoff runs them: the mismatch sections of every
+# library but the diodes', and one seed a sample.
+def sample_corners(corners, count, names=("tt",)):
+    chosen = []
+    for name in names:
+        corner = next((corner for corner in corners if corner["name"] == name), None)
+        if corner is None:
+            raise SystemExit(f"no corner {name} for the mismatch samples")
+        chosen += [dict(corner, name=f"{name}_sample_{seed}", seed=seed) for seed in range(1, count + 1)]
+    return chosen
 
 
 def header(corner, options):
@@ -167,8 +175,12 @@ def main(argv=None):
     if args.samples != "only":
         jobs += [(benches[name], corner) for name in args.benches for corner in corners]
     if args.samples != "none":
-        jobs += [(benches[name], corner) for name in args.benches if name in samples
-                 for corner in sample_corners(every_corner, samples[name])]
+        for name in args.benches:
+            if name in samples:
+                count, names = samples[name]
+                if args.corners:
+                    names = [corner for corner in names if corner in args.corners]
+                jobs += [(benches[name], corner) for corner in sample_corners(every_corner, count, names)]
     if not jobs:
         raise SystemExit("no bench and corner to run")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -10,7 +10,7 @@
 
 xaa      inp inn filtp filtn vss aa_filter
 xladder  vdd vss filtp filtn ladderp laddern vbp vbpc vbnc vbn vcmi vcmo
-+        p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb ladder
++        p1 p1b p2 p2b p1e p1eb p2e p2eb p1d p2d rst rstb rsts rstsb ladder
 xsmooth  ladderp laddern smoothp smoothn vss smooth
 xcmp     vdd vss smoothp smoothn vbn rst tone comparator
 
@@ -18,8 +18,9 @@ xcmp     vdd vss smoothp smoothn vbn rst tone comparator
 * Clock phases and bias
 * ----------------------------------------------------------------------------
 
-xclk     vdd vss clk rst_n p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb clkgen
-xbias    vdd vss ibias vbp vbpc vbnc vbn vcmi vcmo bias
+xclk     vdd vsw vss clk rst_n p1 p1b p2 p2b p1e p1eb p2e p2eb p1d p2d
++        rst rstb rsts rstsb clkgen
+xbias    vdd vss ibias vbp vbpc vbnc vbn vcmi vcmo vsw bias
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -34,8 +35,13 @@ cw_p1e   p1e     vss 40f
 cw_p1eb  p1eb    vss 40f
 cw_p2e   p2e     vss 40f
 cw_p2eb  p2eb    vss 40f
+cw_p1d   p1d     vss 40f
+cw_p2d   p2d     vss 40f
 cw_rst   rst     vss 60f
 cw_rstb  rstb    vss 60f
+cw_rsts  rsts    vss 60f
+cw_rstsb rstsb   vss 60f
+cw_vsw   vsw     vss 60f
 cw_vcmi  vcmi    vss 60f
 cw_vcmo  vcmo    vss 60f
 cw_bias1 vbp     vss 30f

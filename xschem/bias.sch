@@ -16,6 +16,7 @@ C {opin.sym} -1100 -950 0 0 {name=p6 lab=vbnc}
 C {opin.sym} -1100 -920 0 0 {name=p7 lab=vbn}
 C {opin.sym} -1100 -890 0 0 {name=p8 lab=vcmi}
 C {opin.sym} -1100 -860 0 0 {name=p9 lab=vcmo}
+C {opin.sym} -1100 -830 0 0 {name=p10 lab=vsw}
 T {Input current and NMOS mirrors
 ------------------------------} -40 -1180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -1050 0 0 {name=MI0 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -138,3 +139,37 @@ C {sg13g2_pr/cap_cmim.sym} 2700 -300 0 0 {name=CI model=cap_cmim w=57.7e-6 l=57.
 C {lab_pin.sym} 2700 -330 0 1 {name=l71 lab=vcmi}
 C {lab_pin.sym} 2700 -270 0 1 {name=l72 lab=vss}
 T {as CO} 2800 -312 0 0 0.2 0.2 {}
+T {Switch gate rail
+----------------} 3560 -1180 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -1050 0 0 {name=MP4 l=2u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -1080 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 3580 -1050 0 0 {name=l74 lab=vbp}
+C {lab_pin.sym} 3620 -1020 0 1 {name=l75 lab=rail_top}
+C {lab_pin.sym} 3620 -1050 0 1 {name=l76 lab=vdd}
+T {2 vbp units: 2 uA} 3700 -1062 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -900 0 0 {name=MP4C l=1u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 -930 0 1 {name=l77 lab=rail_top}
+C {lab_pin.sym} 3580 -900 0 0 {name=l78 lab=vbpc}
+C {lab_pin.sym} 3620 -870 0 1 {name=l79 lab=vsw}
+C {lab_pin.sym} 3620 -900 0 1 {name=l80 lab=vdd}
+T {2 copies of MP2: keeps vdd ripple out of the rail current} 3700 -912 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -750 0 0 {name=MS1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -780 0 1 {name=l81 lab=vsw}
+C {lab_pin.sym} 3580 -750 0 0 {name=l82 lab=vsw}
+C {lab_pin.sym} 3620 -720 0 1 {name=l83 lab=rail_mid}
+C {lab_pin.sym} 3620 -750 0 1 {name=l84 lab=vss}
+T {two VGS at 2 uA: vsw tracks the NMOS threshold of the switches it drives} 3700 -762 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -600 0 0 {name=MS2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -630 0 1 {name=l85 lab=rail_mid}
+C {lab_pin.sym} 3580 -600 0 0 {name=l86 lab=rail_mid}
+C {lab_pin.sym} 3620 -570 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 3620 -600 0 1 {name=l88 lab=vss}
+T {as MS1} 3700 -612 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 -450 0 0 {name=CS model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 -480 0 1 {name=l89 lab=vsw}
+C {lab_pin.sym} 3600 -420 0 1 {name=l90 lab=vss}
+T {4 pF: a 100 fF line charging from vsw pulls it down by about 22 mV} 3700 -462 0 0 0.2 0.2 {}
+T {vsw sits near 0.95 V at tt and 0.83 V at ff_hot, where the swn gate current
+is a tenth of its value at vdd, and the cascode keeps the ripple on it
+about 30 dB below the ripple on vdd. At ss_cold the stack asks for more
+than the source can give, and vsw sits a few tens of mV below vdd.} 3560 -300 0 0 0.2 0.2 {}

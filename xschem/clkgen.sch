@@ -6,21 +6,26 @@ S {}
 E {}
 T {============================================================
 clkgen.sch  --  two-phase non-overlapping clock with early phases
-============================================================} -200 -420 0 0 0.3 0.3 {}
-C {iopin.sym} -160 -300 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -160 -270 0 0 {name=p2 lab=vss}
-C {ipin.sym} -160 -240 0 0 {name=p3 lab=clk}
-C {ipin.sym} -160 -210 0 0 {name=p4 lab=rst_n}
-C {opin.sym} -160 -180 0 0 {name=p5 lab=p1}
-C {opin.sym} -160 -150 0 0 {name=p6 lab=p1b}
-C {opin.sym} -160 -120 0 0 {name=p7 lab=p2}
-C {opin.sym} -160 -90 0 0 {name=p8 lab=p2b}
-C {opin.sym} -160 -60 0 0 {name=p9 lab=p1e}
-C {opin.sym} -160 -30 0 0 {name=p10 lab=p1eb}
-C {opin.sym} -160 0 0 0 {name=p11 lab=p2e}
-C {opin.sym} -160 30 0 0 {name=p12 lab=p2eb}
-C {opin.sym} -160 60 0 0 {name=p13 lab=rst}
-C {opin.sym} -160 90 0 0 {name=p14 lab=rstb}
+============================================================} -200 -570 0 0 0.3 0.3 {}
+C {iopin.sym} -160 -450 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -160 -420 0 0 {name=p2 lab=vsw}
+C {iopin.sym} -160 -390 0 0 {name=p3 lab=vss}
+C {ipin.sym} -160 -360 0 0 {name=p4 lab=clk}
+C {ipin.sym} -160 -330 0 0 {name=p5 lab=rst_n}
+C {opin.sym} -160 -300 0 0 {name=p6 lab=p1}
+C {opin.sym} -160 -270 0 0 {name=p7 lab=p1b}
+C {opin.sym} -160 -240 0 0 {name=p8 lab=p2}
+C {opin.sym} -160 -210 0 0 {name=p9 lab=p2b}
+C {opin.sym} -160 -180 0 0 {name=p10 lab=p1e}
+C {opin.sym} -160 -150 0 0 {name=p11 lab=p1eb}
+C {opin.sym} -160 -120 0 0 {name=p12 lab=p2e}
+C {opin.sym} -160 -90 0 0 {name=p13 lab=p2eb}
+C {opin.sym} -160 -60 0 0 {name=p14 lab=p1d}
+C {opin.sym} -160 -30 0 0 {name=p15 lab=p2d}
+C {opin.sym} -160 0 0 0 {name=p16 lab=rst}
+C {opin.sym} -160 30 0 0 {name=p17 lab=rstb}
+C {opin.sym} -160 60 0 0 {name=p18 lab=rsts}
+C {opin.sym} -160 90 0 0 {name=p19 lab=rstsb}
 T {The lead and hold delays are current-starved inverters loaded by MIM
 capacitors, each squared by a minimum inverter. Only the edge that turns a
 phase off is starved, so a late phase turns on with its early phase. The
@@ -90,10 +95,10 @@ C {lab_pin.sym} 1060 1070 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1060 1040 0 1 {name=l36 lab=vss}
 T {as MNE1DB} 980 1090 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1040 0 0 {name=MPE1D l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 1010 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1480 1010 0 1 {name=l37 lab=vsw}
 C {lab_pin.sym} 1440 1040 0 0 {name=l38 lab=p1eb}
 C {lab_pin.sym} 1480 1070 0 1 {name=l39 lab=p1e}
-C {lab_pin.sym} 1480 1040 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 1480 1040 0 1 {name=l40 lab=vsw}
 T {as MPE1DB} 1400 1090 0 0 0.18 0.18 {}
 T {Phase 1 lead delay
 ----------------------------------------} -160 1300 0 0 0.25 0.25 {}
@@ -240,10 +245,10 @@ C {lab_pin.sym} 1060 3340 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1060 3310 0 1 {name=l128 lab=vss}
 T {as MNE1DB} 980 3360 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3310 0 0 {name=MPE2D l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 3280 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 1480 3280 0 1 {name=l129 lab=vsw}
 C {lab_pin.sym} 1440 3310 0 0 {name=l130 lab=p2eb}
 C {lab_pin.sym} 1480 3340 0 1 {name=l131 lab=p2e}
-C {lab_pin.sym} 1480 3310 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 1480 3310 0 1 {name=l132 lab=vsw}
 T {as MPE1DB} 1400 3360 0 0 0.18 0.18 {}
 T {Phase 2 lead delay
 ----------------------------------------} -160 3570 0 0 0.25 0.25 {}
@@ -393,3 +398,59 @@ C {lab_pin.sym} 1440 5490 0 0 {name=l222 lab=reset}
 C {lab_pin.sym} 1480 5520 0 1 {name=l223 lab=rstb}
 C {lab_pin.sym} 1480 5490 0 1 {name=l224 lab=vdd}
 T {as MPR3} 1400 5540 0 0 0.18 0.18 {}
+T {Every line that reaches a swn gate (p1e, p2e, p1d, p2d, rsts, rstsb) swings
+from vss to vsw, the quiet rail below vdd that bias makes. The gate
+tunnelling current of those switches flows into the summing nodes. At vdd
+it follows the supply ripple, and mismatch between the two halves of the
+ladder makes it differential. The PMOS of each of these drivers has its
+source and well on vsw and a gate that swings to vdd, so it shuts hard.} -160 5620 0 0 0.2 0.2 {}
+T {Switch-rail drivers
+----------------------------------------} -160 5800 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 5890 0 0 {name=MND1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 5860 0 1 {name=l225 lab=p1d}
+C {lab_pin.sym} 180 5890 0 0 {name=l226 lab=p1}
+C {lab_pin.sym} 220 5920 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 220 5890 0 1 {name=l228 lab=vss}
+T {dummies of the p1e switches, late as p1b} 140 5940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 5890 0 0 {name=MPD1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 5860 0 1 {name=l229 lab=vsw}
+C {lab_pin.sym} 600 5890 0 0 {name=l230 lab=p1}
+C {lab_pin.sym} 640 5920 0 1 {name=l231 lab=p1d}
+C {lab_pin.sym} 640 5890 0 1 {name=l232 lab=vsw}
+T {as MPE1D} 560 5940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 5890 0 0 {name=MND2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 5860 0 1 {name=l233 lab=p2d}
+C {lab_pin.sym} 1020 5890 0 0 {name=l234 lab=p2}
+C {lab_pin.sym} 1060 5920 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 1060 5890 0 1 {name=l236 lab=vss}
+T {as MND1, for p2e} 980 5940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 5890 0 0 {name=MPD2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 5860 0 1 {name=l237 lab=vsw}
+C {lab_pin.sym} 1440 5890 0 0 {name=l238 lab=p2}
+C {lab_pin.sym} 1480 5920 0 1 {name=l239 lab=p2d}
+C {lab_pin.sym} 1480 5890 0 1 {name=l240 lab=vsw}
+T {as MPE1D} 1400 5940 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 6150 0 0 {name=MNRS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 6120 0 1 {name=l241 lab=rsts}
+C {lab_pin.sym} 180 6150 0 0 {name=l242 lab=reset_b}
+C {lab_pin.sym} 220 6180 0 1 {name=l243 lab=vss}
+C {lab_pin.sym} 220 6150 0 1 {name=l244 lab=vss}
+T {summing-node resets, with rst} 140 6200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 6150 0 0 {name=MPRS l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 6120 0 1 {name=l245 lab=vsw}
+C {lab_pin.sym} 600 6150 0 0 {name=l246 lab=reset_b}
+C {lab_pin.sym} 640 6180 0 1 {name=l247 lab=rsts}
+C {lab_pin.sym} 640 6150 0 1 {name=l248 lab=vsw}
+T {as MPE1D} 560 6200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 6150 0 0 {name=MNRSB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 6120 0 1 {name=l249 lab=rstsb}
+C {lab_pin.sym} 1020 6150 0 0 {name=l250 lab=reset}
+C {lab_pin.sym} 1060 6180 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 1060 6150 0 1 {name=l252 lab=vss}
+T {their dummies, with rstb} 980 6200 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 6150 0 0 {name=MPRSB l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 6120 0 1 {name=l253 lab=vsw}
+C {lab_pin.sym} 1440 6150 0 0 {name=l254 lab=reset}
+C {lab_pin.sym} 1480 6180 0 1 {name=l255 lab=rstsb}
+C {lab_pin.sym} 1480 6150 0 1 {name=l256 lab=vsw}
+T {as MPE1D} 1400 6200 0 0 0.18 0.18 {}

@@ -20,10 +20,10 @@ C {lab_pin.sym} 180 340 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 220 370 0 1 {name=l3 lab=b}
 C {lab_pin.sym} 220 340 0 1 {name=l4 lab=vss}
 T {0.3/0.13: twice the least width, so that each dummy
-can be half of it. Ron stays near 20k at ss_cold up
-to 0.35 V, far below what 4 pF in 3 us allows.
-No PMOS: at vcmi it never conducts and only adds
-charge, capacitance and leakage.} 140 390 0 0 0.18 0.18 {}
+can be half of it. Driven from vsw, Ron stays under
+50k up to 0.35 V at every corner, far below what 4 pF
+in 3 us allows. No PMOS: at vcmi it never conducts
+and only adds charge, capacitance and leakage.} 140 390 0 0 0.18 0.18 {}
 T {Dummies
 ----------------------------------------} 500 250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 340 0 0 {name=MDA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -8,6 +8,12 @@ clkgen block testbench
 Vdd     vdd     0       {vdd}
 Vss     vss     0       0
 
+* The switch lines swing to vsw, which bias makes from the bench current.
+* clkgen's own supply current runs through Vcell.
+Ibias   vdd     ibias   1u
+Xbias   vdd     vss     ibias   vbp     vbpc    vbnc    vbn     vcmi    vcmo    vsw     bias
+Vcell   vdd     vddcell 0
+
 * ----------------------------------------------------------------------------
 * Clock and reset, 20 ns edges
 * ----------------------------------------------------------------------------
@@ -19,7 +25,8 @@ Vss     vss     0       0
 Vclk    clk     0       pulse(0 {vdd} 40u 20n 20n {period/2-20n} {period})
 Vreset  rst_n   0       pwl(0 {vdd} 0.1u {vdd} 0.12u 0 0.25u 0 0.27u {vdd})
 
-Xclock  vdd vss clk rst_n p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb clkgen
+Xclock  vddcell vsw vss clk rst_n p1 p1b p2 p2b p1e p1eb p2e p2eb p1d p2d
++       rst rstb rsts rstsb clkgen
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -29,15 +36,21 @@ Cp1     p1      0       200f
 Cp1b    p1b     0       200f
 Cp2     p2      0       200f
 Cp2b    p2b     0       200f
-Cp1e    p1e     0       200f
 Cp1eb   p1eb    0       200f
-Cp2e    p2e     0       200f
 Cp2eb   p2eb    0       200f
 Crst    rst     0       150f
 Crstb   rstb    0       150f
 
-.save v(vdd) i(vdd) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e) v(p2eb)
-+     v(rst) v(rstb)
+* Lines on vsw, twice their estimated load of wiring and swn gates
+Cp1e    p1e     0       100f
+Cp2e    p2e     0       100f
+Cp1d    p1d     0       100f
+Cp2d    p2d     0       100f
+Crsts   rsts    0       100f
+Crstsb  rstsb   0       100f
+
+.save v(vdd) i(vcell) v(vsw) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p1eb) v(p2e)
++     v(p2eb) v(p1d) v(p2d) v(rst) v(rstb) v(rsts) v(rstsb)
 +     v(xclock.clock_b) v(xclock.enable1) v(xclock.enable2) v(xclock.pull_up1)
 +     v(xclock.pull_up2) v(xclock.lead1) v(xclock.lead2) v(xclock.lead1_n)
 +     v(xclock.lead2_n) v(xclock.late1_b) v(xclock.late2_b) v(xclock.hold1_d)
@@ -55,7 +68,7 @@ Crstb   rstb    0       150f
 
 tran 10u 420u 0 10u
 
-let supply_power = -v(vdd)*i(vdd)
+let supply_power = v(vdd)*i(vcell)
 meas tran power avg supply_power from=39u to=411.024u > /dev/null
 let power_uw = power*1e6
 print power_uw
@@ -77,6 +90,12 @@ tran 10p 2.2u 0 20p
 let half       = 0.5*v(vdd)[0]
 let low        = 0.1*v(vdd)[0]
 let high       = 0.9*v(vdd)[0]
+
+* Lines on vsw are read as a share of vsw, which sags at this clock rate
+* because its 2 uA refills the lines more slowly than they switch.
+foreach signal p1e p2e p1d p2d rsts rstsb
+  let rel_$signal = v($signal)/v(vsw)
+end
 let period     = 0.5e-6
 let first_edge = 0.4e-6
 
@@ -90,19 +109,27 @@ let first_edge = 0.4e-6
 * Crossings are measured from the clock edge that causes them. A measure
 * result keeps only seven digits, so an absolute time near 100 us would be
 * rounded to 0.1 ns.
-let gap   = 1
-let lead  = 1
-let order = 1
+let gap       = 1
+let lead      = 1
+let order     = 1
+let dummy_lag = 1
 let k = 0
 while k < 3
   let rise_edge = first_edge + k*period
   let fall_edge = rise_edge + period/2
   let start     = rise_edge - 0.1e-6
 
-  foreach signal p1 p1e
+  foreach signal p1
     unlet on off
     meas tran on  trig at=$&rise_edge targ v($signal) val=$&half rise=1 td=$&start > /dev/null
     meas tran off trig at=$&fall_edge targ v($signal) val=$&half fall=1 td=$&start > /dev/null
+    let on_$signal  = on
+    let off_$signal = off
+  end
+  foreach signal p1e
+    unlet on off
+    meas tran on  trig at=$&rise_edge targ rel_$signal val=0.5 rise=1 td=$&start > /dev/null
+    meas tran off trig at=$&fall_edge targ rel_$signal val=0.5 fall=1 td=$&start > /dev/null
     let on_$signal  = on
     let off_$signal = off
   end
@@ -113,10 +140,17 @@ while k < 3
     let on_$signal  = on
     let off_$signal = off
   end
-  foreach signal p2 p2e
+  foreach signal p2
     unlet on off
     meas tran on  trig at=$&fall_edge targ v($signal) val=$&half rise=1 td=$&start > /dev/null
     meas tran off trig at=$&rise_edge targ v($signal) val=$&half fall=1 td=$&start > /dev/null
+    let on_$signal  = on
+    let off_$signal = off
+  end
+  foreach signal p2e
+    unlet on off
+    meas tran on  trig at=$&fall_edge targ rel_$signal val=0.5 rise=1 td=$&start > /dev/null
+    meas tran off trig at=$&rise_edge targ rel_$signal val=0.5 fall=1 td=$&start > /dev/null
     let on_$signal  = on
     let off_$signal = off
   end
@@ -126,6 +160,18 @@ while k < 3
     meas tran off trig at=$&rise_edge targ v($signal) val=$&half rise=1 td=$&start > /dev/null
     let on_$signal  = on
     let off_$signal = off
+  end
+
+  * A dummy line rises once its switch's early phase has fallen.
+  unlet rise
+  meas tran rise trig at=$&fall_edge targ rel_p1d val=0.5 rise=1 td=$&start > /dev/null
+  if rise - off_p1e < dummy_lag
+    let dummy_lag = rise - off_p1e
+  end
+  unlet rise
+  meas tran rise trig at=$&rise_edge targ rel_p2d val=0.5 rise=1 td=$&start > /dev/null
+  if rise - off_p2e < dummy_lag
+    let dummy_lag = rise - off_p2e
   end
 
   let first_on1 = 1
@@ -181,10 +227,21 @@ end
 * ----------------------------------------------------------------------------
 
 let edge = 0
-foreach signal p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb
+foreach signal p1 p1b p2 p2b p1eb p2eb rst rstb
   unlet rising falling
   meas tran rising  trig v($signal) val=$&low  rise=1 td=50n targ v($signal) val=$&high rise=1 td=50n > /dev/null
   meas tran falling trig v($signal) val=$&high fall=1 td=50n targ v($signal) val=$&low  fall=1 td=50n > /dev/null
+  if rising > edge
+    let edge = rising
+  end
+  if falling > edge
+    let edge = falling
+  end
+end
+foreach signal p1e p2e p1d p2d rsts rstsb
+  unlet rising falling
+  meas tran rising  trig rel_$signal val=0.1 rise=1 td=50n targ rel_$signal val=0.9 rise=1 td=50n > /dev/null
+  meas tran falling trig rel_$signal val=0.9 fall=1 td=50n targ rel_$signal val=0.1 fall=1 td=50n > /dev/null
   if rising > edge
     let edge = rising
   end
@@ -205,7 +262,7 @@ end
 let excursion = -1
 let listed    = 0
 let read      = 0
-foreach node p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb xclock.clock_b xclock.enable1 xclock.enable2 xclock.pull_up1 xclock.pull_up2 xclock.lead1 xclock.lead2 xclock.lead1_n xclock.lead2_n xclock.late1_b xclock.late2_b xclock.hold1_d xclock.hold2_d xclock.hold1_p xclock.hold2_p xclock.hold1 xclock.hold2 xclock.reset xclock.reset_b
+foreach node p1 p1b p2 p2b p1eb p2eb rst rstb xclock.clock_b xclock.enable1 xclock.enable2 xclock.pull_up1 xclock.pull_up2 xclock.lead1 xclock.lead2 xclock.lead1_n xclock.lead2_n xclock.late1_b xclock.late2_b xclock.hold1_d xclock.hold2_d xclock.hold1_p xclock.hold2_p xclock.hold1 xclock.hold2 xclock.reset xclock.reset_b p1e p2e p1d p2d rsts rstsb
   let listed = listed + 1
   let above  = -1e9
   let below  = -1e9
@@ -223,6 +280,15 @@ foreach node p1 p1b p2 p2b p1e p1eb p2e p2eb rst rstb xclock.clock_b xclock.enab
     set excursion_node = "$node below vss"
   end
 end
+
+* The drivers on vsw have their PMOS drains in a well at vsw.
+foreach node p1e p2e p1d p2d rsts rstsb
+  let above = vecmax(v($node) - v(vsw))
+  if above > excursion
+    let excursion = above
+    set excursion_node = "$node above vsw"
+  end
+end
 if read < listed
   echo "error: $&read of $&listed nodes read for the excursion beyond a rail"
   quit 1
@@ -234,7 +300,9 @@ let lead_ns       = lead*1e9
 let early_rise_ns = order*1e9
 let edge_ns       = edge*1e9
 let excursion_mv  = excursion*1e3
-print gap_ns lead_ns early_rise_ns edge_ns excursion_mv
+let dummy_lag_ns  = dummy_lag*1e9
+let vsw_v         = v(vsw)[0]
+print gap_ns lead_ns early_rise_ns dummy_lag_ns edge_ns excursion_mv vsw_v
 
 .endc
 

@@ -8,6 +8,11 @@ sw block testbench
 Vdd     vdd     0   {vdd}
 Vss     vss     0   0
 
+* swn gates swing to vsw, made by bias from the bench current. Each swn
+* gate source is the matching full-swing source scaled to vsw.
+Ibias   vdd     ibias   1u
+Xbias   vdd     vss     ibias   vbp     vbpc    vbnc    vbn     cmi     cmo     vsw     bias
+
 * ----------------------------------------------------------------------------
 * sw: closed, 1 mV across
 * ----------------------------------------------------------------------------
@@ -45,7 +50,7 @@ Vlow    b_off   0       0.25
 * swn: closed, 1 mV across
 * ----------------------------------------------------------------------------
 
-Xnclose an_on   bn_on   vdd     vss     vss     swn
+Xnclose an_on   bn_on   vsw     vss     vss     swn
 Vnode   an_on   0       {vcmi}
 Vdropn  bn_on   an_on   1m
 
@@ -55,7 +60,9 @@ Vdropn  bn_on   an_on   1m
 
 * The summing-node resets open as rst falls, and rstb rises at the same
 * instant, as enb does here.
-Xnopen  an_inj  bn_inj  en      enb     vss     swn
+Bensw   ensw    0       v = v(en)*v(vsw)/{vdd}
+Benbsw  enbsw   0       v = v(enb)*v(vsw)/{vdd}
+Xnopen  an_inj  bn_inj  ensw    enbsw   vss     swn
 Vsourcn an_inj  0       {vcmi}
 Choldn  bn_inj  0       0.25p
 
@@ -68,11 +75,15 @@ Venf    enf     0       pwl(0 {vdd} 1.001u {vdd} 1.002u 0)
 Venbe   enbe    0       pwl(0 0     1u     0     1.001u {vdd})
 Venbl   enbl    0       pwl(0 0     1.009u 0     1.010u {vdd})
 
-Xnopene an_inje bn_inje enf     enbe    vss     swn
+Benfsw  enfsw   0       v = v(enf)*v(vsw)/{vdd}
+Benbesw enbesw  0       v = v(enbe)*v(vsw)/{vdd}
+Benblsw enblsw  0       v = v(enbl)*v(vsw)/{vdd}
+
+Xnopene an_inje bn_inje enfsw   enbesw  vss     swn
 Vsourne an_inje 0       {vcmi}
 Cholde  bn_inje 0       0.25p
 
-Xnopenl an_injl bn_injl enf     enbl    vss     swn
+Xnopenl an_injl bn_injl enfsw   enblsw  vss     swn
 Vsourll an_injl 0       {vcmi}
 Choldll bn_injl 0       0.25p
 
@@ -80,13 +91,29 @@ Choldll bn_injl 0       0.25p
 * swn: open across vcmi's range, both ways
 * ----------------------------------------------------------------------------
 
-Xnoffu  an_offu bn_offu vss     vdd     vss     swn
+Xnoffu  an_offu bn_offu vss     vsw     vss     swn
 Vhighu  an_offu 0       0.35
 Vlowu   bn_offu 0       0.20
 
-Xnoffd  an_offd bn_offd vss     vdd     vss     swn
+Xnoffd  an_offd bn_offd vss     vsw     vss     swn
 Vlowd   an_offd 0       0.20
 Vhighd  bn_offd 0       0.35
+
+* ----------------------------------------------------------------------------
+* swn: gate current into a node held at vcmi
+* ----------------------------------------------------------------------------
+* Both sides of each switch are joined and held by one source. The switch
+* with every gate at vss is the reference, whose source carries the same
+* junction leakage and rshunt draw, so each difference is gate current alone.
+
+Xngon   ig_on   ig_on   vsw     vss     vss     swn
+Vigon   ig_on   0       {vcmi}
+Xngdum  ig_dum  ig_dum  vss     vsw     vss     swn
+Vigdum  ig_dum  0       {vcmi}
+Xngvdd  ig_vdd  ig_vdd  vdd     vss     vss     swn
+Vigvdd  ig_vdd  0       {vcmi}
+Xngoff  ig_off  ig_off  vss     vss     vss     swn
+Vigoff  ig_off  0       {vcmi}
 
 * ----------------------------------------------------------------------------
 * rshunt references
@@ -100,6 +127,7 @@ Vref20  ref20   0       0.20
 Vref35  ref35   0       0.35
 
 .save i(vdrop) i(vdropn) i(vlow) i(vlowu) i(vhighd) i(vref25) i(vref20) i(vref35)
++     i(vigon) i(vigdum) i(vigvdd) i(vigoff)
 +     v(b_inj) v(b_injl) v(bn_inj) v(bn_inje) v(bn_injl)
 
 .control
@@ -132,6 +160,12 @@ let leakn_up = abs(i(vlowu) - i(vref20))*1e12
 let leakn_down = abs(i(vhighd) - i(vref35))*1e12
 let leakn_pa = leakn_up + (leakn_down - leakn_up)*(leakn_down gt leakn_up)
 print leak_pa leakn_pa
+
+* closed from vsw, dummies on from vsw, closed from vdd
+let igate_on_pa    = (i(vigon) - i(vigoff))*1e12
+let igate_dummy_pa = (i(vigdum) - i(vigoff))*1e12
+let igate_vdd_pa   = (i(vigvdd) - i(vigoff))*1e12
+print igate_on_pa igate_dummy_pa igate_vdd_pa
 
 * ----------------------------------------------------------------------------
 * Injected charge

@@ -13,7 +13,7 @@ aitch-squelch is the sub-audio channel of a land-mobile radio's signalling chip 
 
 ## 1 Status
 
-Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. The ladder's capacitor array is drawn with each p net wired as the mirror image of its n net, passes DRC and LVS, and every channel bench simulates its extracted netlist. The switches at vcmi are NMOS switches with half-size dummies, the OTA's common-mode feedback has gain in its error stage, and the clock generator's delays are current-starved stages that keep every node within 20 mV of the rails. Every block bench has also been run at the crossed corners of supply, temperature and passives (section 4).
+Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. The ladder's capacitor array is drawn with each p net wired as the mirror image of its n net, passes DRC and LVS, and every channel bench simulates its extracted netlist. The switches at vcmi are NMOS switches with half-size dummies whose gates swing to vsw, a quiet rail below vdd made in bias, so that their gate current into the summing nodes is small and does not follow supply ripple. The OTA's common-mode feedback has gain in its error stage, and the clock generator's delays are current-starved stages that keep every node within 20 mV of the rails. Every block bench has also been run at the crossed corners of supply, temperature and passives (section 4).
 
 The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" in some runs: after a long time step into a fast event (the comparator regenerating, the OTAs' boosters turning on in the supply ramp) a Newton iterate becomes NaN and no shorter step recovers, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:'. `make standin` records their figures on a scratch copy of the models with the gate current off, `make record-dense` runs them on the kit's models with shorter steps, `make repro-stop` keeps the smallest reproduction (the comparator bench at slow, cold and 1.32 V), and `doc/failures.md` (sections 5, 22, 23 and 35 to 37) lists every run tried. The real-number channel model (`model/squelch_model.sv`) meets every model row at the three corners, with the worst comparator-referred offset of the OTAs, on parameters that its bench simulates at each corner from the blocks and the extracted array, and the decoder (`rtl/ctcss_decoder.sv`) names all 50 standard tones through it. The supply rejection rows are met at every corner and on every mismatch sample, with 43.8 dB and 19.6 dB to spare. model_match, which compares the tone bench's transistor run with the model, has a figure where that run completes. The datasheet is `doc/datasheet.md`.
 
@@ -59,7 +59,7 @@ Further figures of the same runs follow. The output common mode at release is wi
 | Newton iterations per clock period (supply_ripple) | 600 (900 aimed at) | 1,054 (samples 1,000, 1,101, 1,030, 1,111) | 1,153 | 1,100 |
 | Mean supply power, 2 ms scratch tone run of the present design (uW) | 150 | 50.8 | 44.2 | 57.7 |
 
-The block figures below come from the block benches at each corner (`signoff sim`, 2026-12-20, after the mends of failure notes section 20; the OTA and switch rows from the `signoff sim` runs of ota_loop and sw_block on 2026-12-21 with the common-mode feedback and switches of failure notes sections 28 and 30), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
+The block figures below come from the block benches at each corner (`signoff sim`, 2026-12-20, after the mends of failure notes section 20; the OTA rows from the `signoff sim` runs of ota_loop on 2026-12-21 with the common-mode feedback of failure notes section 30; the bias, switch and clock generator rows from the `signoff sim` runs of bias_block, sw_block and clkgen_block on 2026-12-21 with the switch gate rail of section 39), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Budget or limit |
 |---|---|---|---|---|---|
@@ -71,18 +71,21 @@ The block figures below come from the block benches at each corner (`signoff sim
 | OTA DC gain, smallest (dB) | ota_loop | 73.0 | 76.3 | 68.6 | 60 |
 | OTA loaded unity-gain frequency, smallest (kHz) | ota_loop | 378 | 400 | 354 | 200 |
 | OTA supply current (uA) | ota_loop | 6.41 | 6.21 | 6.59 | 8 |
-| Bias current with ibias (uA) | bias_block | 8.92 | 8.63 | 9.25 | 12 |
+| Bias current with ibias (uA) | bias_block | 10.84 | 10.03 | 11.18 | 12 |
 | vcmo / vcmi (V) | bias_block | 0.504 / 0.277 | 0.548 / 0.300 | 0.460 / 0.252 | 0.50 / 0.25 to 0.30 |
+| Switch gate rail vsw (V) / its ripple against the ripple on vdd (dB) | bias_block | 0.942 / -33.1 | 1.005 / -4.4 | 0.818 / -53.7 | printed |
 | Transmission gate on-resistance, worst 0.15 to 0.85 V (kOhm) | sw_block | 17.2 | 320 | 5.83 | 660 at ss_cold |
 | Transmission gate injected charge at 0.5 V / open leakage (fC / pA) | sw_block | -0.107 / 0.26 | -0.075 / 0.04 | -0.135 / 5.35 | printed |
-| NMOS switch at vcmi, on-resistance 0.20 to 0.35 V (kOhm) | sw_block | 6.38 | 19.7 | 3.96 | 750 at ss_cold (3 us with 4 pF) |
-| NMOS switch injected charge as wired / open leakage (fC / pA) | sw_block | 0.012 / 0.30 | 0.004 / 0.02 | 0.025 / 4.28 | printed |
+| NMOS switch at vcmi, gate from vsw, on-resistance 0.20 to 0.35 V (kOhm) | sw_block | 34.8 | 44.8 | 48.0 | 750 at ss_cold (3 us with 4 pF) |
+| NMOS switch injected charge as wired / open leakage (fC / pA) | sw_block | 0.004 / 0.05 | 0.002 / 0.01 | 0.005 / 1.02 | printed |
+| NMOS switch gate current into a node at vcmi, closed from vsw / from vdd (pA) | sw_block | 0.11 / 0.87 | 0.03 / 0.06 | 0.30 / 10.39 | printed |
 | Clock non-overlap gap (ns) | clkgen_block | 15.1 | 22.4 | 12.3 | 10 at ff_hot |
-| Early-phase lead (ns) | clkgen_block | 6.84 | 10.62 | 5.72 | 5 at ff_hot |
-| Phase edge, slowest 10 to 90 % (ns) | clkgen_block | 1.28 | 1.80 | 1.21 | 2 at ss_cold |
-| Clock generator node beyond a rail, worst (mV) | clkgen_block | 13.8 | 19.2 | 17.5 | 50 |
-| Clock generator power (uW) | clkgen_block | 0.03 | 0.02 | 0.14 | 2 |
-| Clock generator iterations per clock period | clkgen_block | 1,377 | 1,442 | 1,230 | 150 (missed) |
+| Early-phase lead (ns) | clkgen_block | 7.24 | 11.15 | 6.07 | 5 at ff_hot |
+| Dummy line rise after its early phase falls (ns) | clkgen_block | 8.26 | 12.41 | 7.13 | printed |
+| Phase edge, slowest 10 to 90 % (ns) | clkgen_block | 1.30 | 1.82 | 1.23 | 2 at ss_cold |
+| Clock generator node beyond a rail, worst (mV) | clkgen_block | 13.8 | 19.0 | 17.5 | 50 |
+| Clock generator power from vdd (uW) | clkgen_block | 0.02 | 0.01 | 0.13 | 2 |
+| Clock generator iterations per clock period | clkgen_block | 1,111 | 1,461 | 1,158 | 150 (missed) |
 | Comparator hysteresis (mV) | comparator_block | 21.8 | 18.6 | 24.9 | 15 to 30 |
 | Comparator delay, 10 mV overdrive (us) | comparator_block | 0.41 | 0.38 | 0.39 | 5 |
 | Anti-alias droop 67 to 254.1 Hz (dB) | passives | 0.137 | 0.190 | 0.096 | 0.2 at ss_cold |
@@ -140,7 +143,7 @@ Every block bench and the startup bench were run once, outside CI, at the crossi
 | Startup: output common mode within 20 mV (ms) | stops at 67 us | 0.12 | stops at 81 us | 0.12 | 5 |
 | Output common-mode error at release, worst OTA (mV) | | -10.4 | | -6.2 | 10 (plan; missed) |
 
-The first record also found the OTA bench reading a common-mode margin of 0 at ss_cold_hv, the comparator bench stopping at ss_cold_hv and the anti-alias attenuation 0.04 dB short at ss_passive_bcs; the benches and the anti-alias capacitors were mended (failure notes, section 20). vcmi, the smoothing pole and the release error stay listed in `signoff/pending`, and the two startup stops are those of section 5. The record was made with the earlier array, switches and common-mode feedback, and the sw bench has since changed how it reads charge and leakage (failure notes, section 28); it has not been rerun.
+The first record also found the OTA bench reading a common-mode margin of 0 at ss_cold_hv, the comparator bench stopping at ss_cold_hv and the anti-alias attenuation 0.04 dB short at ss_passive_bcs; the benches and the anti-alias capacitors were mended (failure notes, section 20). vcmi, the smoothing pole and the release error stay listed in `signoff/pending`, and the two startup stops are those of section 5. The record was made with the earlier array, switches and common-mode feedback and before the switch gate rail, and the sw bench has since changed how it reads charge and leakage (failure notes, section 28); it has not been rerun.
 
 ## 5 Set-up and use
 
@@ -159,7 +162,8 @@ The transistor-level tone run is `make tone`. It stops with 'timestep too small'
 |---|---|
 | `make record-crossed` | every block bench and startup at the four crossed corners of `benches/crossed.toml` (`crossed.txt`) |
 | `make record-dense` | tone, startup and supply_ripple at every corner on the kit's models with 0.5 us steps and densely listed clock edges, from `benches/dense.toml` (`dense.txt`) |
-| `make standin` | tone, startup and supply_ripple at every corner, and the four mismatch samples of supply_ripple at tt, on the gate-current-off models (`standin.txt`) |
+| `make standin` | tone, startup and supply_ripple at every corner, and the four mismatch samples of supply_ripple at every corner, on the gate-current-off models (`standin.txt`) |
+| `make record-psrr-samples` | supply_ripple at ff_hot (or `SAMPLES_CORNER`) on the kit's models, nominal and twelve fixed-seed mismatch samples (`psrr_samples.ff_hot.txt`) |
 | `make repro-stop` | the comparator bench at slow, cold and 1.32 V with 0.5 us steps, and the reset-time and clock-edge runs of the channel at tt, each with and without gate current (`repro_stop.txt`) |
 | `make record-reltol` | tone and supply_ripple at tt with reltol 1e-3 and abstol 1e-10 against 3e-4 and against 1e-4 (`reltol.txt`) |
 | `make record-rshunt` | tone at tt with rshunt 1e12 and 1e13 (`rshunt.txt`) |

@@ -10,10 +10,13 @@ aitch-squelch is the sub-audio channel of a land-mobile radio's signalling chip 
  inn ─┘  │ 2 RC     │   │ ota x5, sw, cap_array, reset │   │ RC     │   │ Schmitt    │            252 kHz
          └──────────┘   └──────────────▲───────────────┘   └────────┘   └─────▲──────┘
                           clk ─► clkgen ┘ p1, p2, early phases, rst          │
+                                    ▲ vsw                                    │
                           ibias ─► bias ── vbp, vbpc, vbnc, vbn, vcmi, vcmo ──┘
 ```
 
 The anti-alias section is two RC sections of rppd resistors and cap_cmim capacitors. The ladder is the leapfrog of a doubly terminated LC prototype (0.5 dB ripple, 34 dB stopband) mapped to LDI integrators, whose source and load terminations take opposite half-delays. Its capacitors are one common-centroid array of 250 fF units with both halves interleaved, drawn in Magic and simulated after extraction. The smoothing RC removes the clock steps, and an NMOS Schmitt comparator with about 20 mV of hysteresis at vcmo drives `tone`.
+
+The switches on the summing nodes and top plates, which sit at vcmi, are NMOS switches with half-size dummies. Every line that drives them swings to vsw, a rail that bias holds two NMOS gate-source voltages above vss, at 0.94 V and 33 dB below the ripple on vdd at tt and at 0.82 V and 54 dB below it at ff_hot. The switches' gate tunnelling current, which flows into the summing nodes, is then about a thirtieth of its value from vdd at ff_hot and carries little of the ripple, which mismatch between the two halves would otherwise turn into differential output. At ss_cold vsw sits 75 mV below vdd, where the gate current is negligible.
 
 ## 2 Ports
 

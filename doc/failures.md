@@ -221,3 +221,11 @@ With the clock generator of section 33 the stops of section 31 moved again (sign
 The clkgen bench's excursion loop named its nodes in a list, and a name missing from the record (a node renamed in the schematic, say) made ngspice print an error for that node, skip it and still print excursion_mv with exit 0. A scratch copy of the bench with one node that does not exist did exactly that. Each node now starts from a marker value, the loop counts the nodes it read, and the run ends with exit 1 and an error line when any listed node was not read; the same scratch copy now exits 1 with "29 of 30 nodes read".
 
 The rebuilt clock generator starts each hold from its late line p1 or p2, and the complement p1b or p2b follows one driver later, where the old cell took the hold from the last of the two. The hold delay (12.3 ns of gap at ff_hot) covers that driver's edge at the 200 fF the lines are sized for, but the order no longer holds whatever the load. Taking the hold from the complement needs one more inverter in each hold path and a netlist change, which moves every stop instant and needs its own sign-off run; it was not made in this release.
+
+## 39 Summing-node switches' gate current on mismatch samples
+
+The swn switches and their dummies took their gates from lines that swing to vdd (p1e and p2e for the switches, p1b, p2b and rstb for the dummies). A closed swn at vcmi draws its gate tunnelling current into the node, 10.4 pA from 1.32 V at ff_hot, and that current rises steeply with the gate voltage, so the ripple on vdd put a 201.6 Hz current into every summing node and top plate. In the nominal runs the two halves carry the same current and it is common mode (84.65 dB at ff_hot), but the kit's mismatch of width, length and threshold makes the halves' currents differ, and the integrators turn the difference into differential output. With psrr_mismatch running its samples at every corner, its four samples at ff_hot read 42.56 to 51.39 dB, and `make record-psrr-samples` on twelve samples read 33.99, 34.62, 38.55 and 38.91 dB on samples 5, 6, 8 and 10, below the specification's 40 dB (commit 22b139f).
+
+Every swn gate line now swings to vsw, a rail made in bias from two vbp units, cascoded by vbpc, into two stacked NMOS diodes of 0.5/2 um, with a 4 pF MIM capacitor. vsw sits two NMOS gate-source voltages above vss, so the switches' overdrive follows their own threshold: 0.942, 1.005 and 0.818 V at tt, ss_cold and ff_hot, 33.1 and 53.7 dB below the ripple on vdd at tt and ff_hot (bias_block). At ss_cold the stack asks for more than the source gives, vsw sits 75 mV below vdd and follows its ripple, but there a closed switch draws only 33 fA. clkgen drives p1e and p2e from vsw, and four new drivers on vsw make the dummy lines p1d and p2d from p1 and p2, with the timing that p1b and p2b gave the dummies, and the reset lines rsts and rstsb, so that the summing-node resets and their dummies swing to vsw as well. A closed swn at vcmi now draws 0.30 pA at ff_hot against 10.4 pA from vdd, its on-resistance is at most 48 kOhm from 0.20 to 0.35 V at every corner (0.19 us with 4 pF), and each dummy line rises 7.1 ns or more after its switch's early phase has fallen (sw_block and clkgen_block at each corner). The rail costs 2 uA, 2.4 uW at tt.
+
+The same record on the mended channel reads 86.48 dB nominal and 62.55 to 75.46 dB on the ten samples that complete; samples 1 and 7 stop with 'timestep too small' at 3.78 and 1.79 ms, as in section 5. The draws of a seed change with the netlist, so the record compares the two spreads, not the same dies.
