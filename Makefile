@@ -264,21 +264,25 @@ plot-response: all
 	$(PYTHON) scripts/plot_response.py $(PLOT_MODEL) --work build/plot/response --out doc/response.png \
 	  --title "$$(printf 'channel model with the extracted array, parameters at each corner\n(signoff sim of bench model, make plot-response, %s)' "$(PLOT_RUN)")"
 
-plot-match: all
-	rm -rf build/plot/tone.ss_cold
-	@mkdir -p build/plot
-	bench=tone; corner=ss_cold; $(PLOT_SIM)
-	$(PYTHON) scripts/plot_match.py build/plot/tone.ss_cold/spec/tone/ss_cold --out doc/tone_match.png \
-	  --title "$$(printf 'tone at ss_cold, first 15 ms, extracted array against the model\n(signoff sim of bench tone, make plot-match)')"
+# The tone run stops before 15 ms on the kit's models, so the plot takes the
+# stand-in's record at ss_cold, with the gate current off.
+plot-match:
+	@test -f build/standin/tone_ss_cold/transistors/tone.dat || { echo "no stand-in tone record: run make standin"; exit 1; }
+	$(PYTHON) scripts/plot_match.py build/standin/tone_ss_cold --out doc/tone_match.png \
+	  --title "$$(printf 'tone at ss_cold, first 15 ms, extracted array against the model\nstand-in with the PSP gate current off (make standin, make plot-match)')"
 
-# The transistor points are the supply_ripple figures of the signed-off run.
+# The transistor points are the supply_ripple figures of the clean-clone CI
+# run; samples whose runs stop on the kit's models have none.
 plot-psrr: plot-response
 	rm -rf build/plot/psrr
 	$(PYTHON) scripts/plot_psrr.py $(PLOT_MODEL) --work build/plot/psrr --out doc/psrr.png \
-	  --point "tt=83.78" --point "ss_cold=93.14" --point "ff_hot=84.65" \
-	  --point "tt, mismatch sample 1=71.92" --point "tt, mismatch sample 2=65.94" \
-	  --point "tt, mismatch sample 3=67.45" --point "tt, mismatch sample 4=59.64" \
-	  --points-run "supply_ripple, signoff run of 2026-12-21 with the rebuilt clock generator" \
+	  --point "tt=86.81" --point "ss_cold=89.42" --point "ff_hot=86.48" \
+	  --point "tt, mismatch sample 1=65.66" --point "tt, mismatch sample 2=62.94" \
+	  --point "tt, mismatch sample 3=91.93" --point "tt, mismatch sample 4=64.68" \
+	  --point "ss_cold, mismatch sample 2=59.90" \
+	  --point "ff_hot, mismatch sample 2=62.55" --point "ff_hot, mismatch sample 3=74.93" \
+	  --point "ff_hot, mismatch sample 4=75.46" \
+	  --points-run "supply_ripple, clean-clone CI of commit e68b94c with the switch gate rail; samples that stop are left out" \
 	  --title "$$(printf 'supply rejection of the channel model, parameters at each corner\n(signoff sim of bench model, make plot-psrr, %s)' "$(PLOT_RUN)")"
 
 # Two runs at a time (REPRO_JOBS); the channel runs take several minutes each.
