@@ -15,30 +15,30 @@ aitch-squelch is the sub-audio channel of a land-mobile radio's signalling chip 
 
 Every block of the channel is built at transistor level and meets its own budget on its block bench at the three corners, except the smoothing pole at ss_cold and the clock generator's cost in Newton iterations. The ladder's capacitor array is drawn with each p net wired as the mirror image of its n net, passes DRC and LVS, and every channel bench simulates its extracted netlist. The switches at vcmi are NMOS switches with half-size dummies whose gates swing to vsw, a quiet rail below vdd made in bias, so that their gate current into the summing nodes is small and does not follow supply ripple. The OTA's common-mode feedback has gain in its error stage, and the clock generator's delays are current-starved stages that keep every node within 20 mV of the rails. Every block bench has also been run at the crossed corners of supply, temperature and passives (section 4).
 
-The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" in some runs: after a long time step into a fast event (the comparator regenerating, the OTAs' boosters turning on in the supply ramp) a Newton iterate becomes NaN and no shorter step recovers, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:'. `make standin` records their figures on a scratch copy of the models with the gate current off, `make record-dense` runs them on the kit's models with shorter steps, `make repro-stop` keeps the smallest reproduction (the comparator bench at slow, cold and 1.32 V), and `doc/failures.md` (sections 5, 22, 23 and 35 to 37) lists every run tried. The real-number channel model (`model/squelch_model.sv`) meets every model row at the three corners, with the worst comparator-referred offset of the OTAs, on parameters that its bench simulates at each corner from the blocks and the extracted array, and the decoder (`rtl/ctcss_decoder.sv`) names all 50 standard tones through it. The supply rejection rows are met at every corner and on every mismatch sample, with 43.8 dB and 19.6 dB to spare. model_match, which compares the tone bench's transistor run with the model, has a figure where that run completes. The datasheet is `doc/datasheet.md`.
+The whole channel runs through its transistor-level transients only in part. With the kit's PSP 103.6 models, whose gate current is on, ngspice still stops with "timestep too small" in some runs: after a long time step into a fast event (the comparator regenerating, the OTAs' boosters turning on in the supply ramp) a Newton iterate becomes NaN and no shorter step recovers, while every run with the gate current off completes. The channel rows therefore stand in `signoff/pending` with reasons that start with 'tool:'. `make standin` records their figures on a scratch copy of the models with the gate current off, `make record-dense` runs them on the kit's models with shorter steps, `make repro-stop` keeps the smallest reproduction (the comparator bench at slow, cold and 1.32 V), and `doc/failures.md` (sections 5, 22, 23, 35 to 37 and 40) lists every run tried. The real-number channel model (`model/squelch_model.sv`) meets every model row at the three corners, with the worst comparator-referred offset of the OTAs, on parameters that its bench simulates at each corner from the blocks and the extracted array, and the decoder (`rtl/ctcss_decoder.sv`) names all 50 standard tones through it. The nominal supply rejection is met at every corner, with 46.5 dB to spare. psrr_mismatch runs its four mismatch samples at tt, ss_cold and ff_hot: on the kit's models the eight that complete read 62.9 to 91.9 dB at tt, 59.9 dB at ss_cold and 62.5 to 75.5 dB at ff_hot, and the four that stop (three at ss_cold, one at ff_hot) keep the row pending under 'tool:'. With the gate current off all twelve read 58.4 to 77.6 dB. model_match, which compares the tone bench's transistor run with the model, has no figure on the kit's models, because every tone run stops before the 15.5 ms it needs; the stand-in reads 2.5 to 6.8 us. The datasheet is `doc/datasheet.md`.
 
 ## 2 Results
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from `signoff run signoff/squelch.toml --only spec` on 2026-12-21 (8 cores, working tree of this release), with the clock generator of failure notes section 33 and the model with the comparator-referred offset of section 34, on the kit's models with the extracted capacitor array and the other cells from their schematics. The `.ci/run` of this release (commit a9a333e) on a clean clone printed the same figures (section 7). The stand-in column comes from `make standin` (doc/records/standin.txt) on the present design, with the gate current off, and is not signed off. The record-dense column comes from `make record-dense` (doc/records/dense.txt), made with the design before the mirrored array, and is not signed off either.
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configurations are run whole by `.ci/run`. The table gives each channel row's worst figure over the corners where its run completed, its margin against the limit, and the corner that made it. Channel figures come from the `.ci/run` of commit e68b94c on a clean clone on 2026-12-21 (8 cores, section 7), with the switch gate rail of failure notes section 39 and the model with the comparator-referred offset of section 34, on the kit's models with the extracted capacitor array and the other cells from their schematics. The stand-in column comes from `make standin` (doc/records/standin.txt) on the present design, with the gate current off, and is not signed off. The record-dense column comes from `make record-dense` (doc/records/dense.txt), made with the design before the mirrored array, and is not signed off either.
 
 | Row | Limit | Worst figure, kit models | Corner | Margin | Runs that stop (kit models) | make record-dense, kit models, earlier design | Stand-in, present design |
 |---|---|---|---|---|---|---|---|
-| function_tt: period error from 10 to 25 ms (%) | 5 | none | | | tt at 23.62 ms | 1.12 at tt | 1.02 (tt) |
-| function (%) | 5 | none | | | tt at 23.62 ms, ss_cold at 17.80 ms, ff_hot at 1.16 ms | 1.12 at tt; ss_cold stops at 22.6 ms, ff_hot at 15.2 ms | 1.05 (ss_cold) |
-| power (uW) | 150 at tt | none | | | tt at 23.62 ms | 51.1 at tt | 50.95 (tt) |
+| function_tt: period error from 10 to 25 ms (%) | 5 | none | | | tt at 10.32 ms | 1.12 at tt | 1.05 (tt) |
+| function (%) | 5 | none | | | tt at 10.32 ms, ss_cold at 2.73 ms, ff_hot at 9.42 ms | 1.12 at tt; ss_cold stops at 22.6 ms, ff_hot at 15.2 ms | 1.05 (tt) |
+| power (uW) | 150 at tt | none | | | tt at 10.32 ms | 51.1 at tt | 53.26 (tt) |
 | stability_dm (deg) | 60 | 78.95 | ff_hot | 18.95 | | | |
-| stability_cm (deg) | 45 | 61.97 | ss_cold | 16.97 | | | |
-| startup: output common mode within 20 mV (ms) | 5 | none (0.123 at tt) | | | ss_cold at 67.1 us, ff_hot at 42.2 us | 0.12 at tt and ff_hot; ss_cold stops at 39 us | 0.123 (every corner) |
-| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 83.78 | tt | 43.78 | | 69.7, 67.8, 49.7 at tt, ss_cold, ff_hot | 89.08 (tt) |
-| psrr_mismatch, four samples at tt (dB) | 40 | 59.64 | tt, sample 4 | 19.64 | | 52.1 to 66.7, all four | 59.03 (sample 1) |
-| psrr_stretch (dB, gates nothing) | 55 at tt | 83.78 | tt | 28.78 | | 69.7 | 89.08 (tt) |
-| flatness, model (dB) | 1.0 | 0.564 | ff_hot | 0.436 | | | |
+| stability_cm (deg) | 45 | 62.04 | ss_cold | 17.04 | | | |
+| startup: output common mode within 20 mV (ms) | 5 | none | | | tt at 52.2 us, ss_cold at 43.4 us, ff_hot at 42.2 us | 0.12 at tt and ff_hot; ss_cold stops at 39 us | 0.123 (every corner) |
+| psrr: 201.6 Hz rail ripple to ladder output (dB) | 40 | 86.48 | ff_hot | 46.48 | | 69.7, 67.8, 49.7 at tt, ss_cold, ff_hot | 80.94 (ff_hot) |
+| psrr_mismatch, four samples at each corner (dB) | 40 | none (59.90 on ss_cold sample 2, the worst of the eight that complete) | | | ss_cold samples 1, 3 and 4 at 62.0 us, 2.23 ms and 6.4 ns, ff_hot sample 1 at 3.78 ms | 52.1 to 66.7, the four at tt | 58.37 (ss_cold, sample 2) |
+| psrr_stretch (dB, gates nothing) | 55 at tt | 86.81 | tt | 31.81 | | 69.7 | 86.93 (tt) |
+| flatness, model (dB) | 1.0 | 0.563 | ff_hot | 0.437 | | | |
 | attenuation_300, model (dB) | 30 | 33.63 | tt | 3.63 | | | |
-| tone_edges, model, 60 to 200 ms, worst comparator-referred offset (%) | 5 | 0.731 | ff_hot | 4.27 | | | |
-| psrr_model, worst OTA coupling of 20 seeds (dB) | 40 | 57.16 | ss_cold | 17.16 | | | |
+| tone_edges, model, 60 to 200 ms, worst comparator-referred offset (%) | 5 | 0.735 | ff_hot | 4.26 | | | |
+| psrr_model, worst OTA coupling of 20 seeds (dB) | 40 | 57.83 | ss_cold | 17.83 | | | |
 | tones_named, model and decoder (of 50) | 48 | 50 | every corner | 2 | | | |
 | false_opens, model and decoder | 0 | 0 | every corner | 0 | | | |
-| model_match, tone bench against the model (us) | 100 | none | | | tt at 23.62 ms, ss_cold at 17.80 ms, ff_hot at 1.16 ms | 11.3 at tt, 7.5 at ss_cold (make record-match) | |
+| model_match, tone bench against the model (us) | 100 | none | | | tt at 10.32 ms, ss_cold at 2.73 ms, ff_hot at 9.42 ms | 11.3 at tt, 7.5 at ss_cold (make record-match) | 6.8 (ff_hot) |
 | decoder_bench, failures at tt | 0 | 0 | tt | 0 | | | |
 | decoder_reset, unknown output bits | 0 | 0 | tt | 0 | | | |
 | flow_setup, worst slack at slow and fast, 5 % derate (ns) | 0 | 9.71 | slow | 9.71 | | | |
@@ -46,18 +46,18 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off; both configu
 | flow_violations, detailed route | 0 | 0 | | 0 | | | |
 | array_flatness (dB, signoff/cap_array.toml) | 1.0 | 0.504 | ss_cold | 0.496 | | | |
 
-The model, decoder and flow figures come from the same `signoff run`; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds. model_match takes its figure from the tone bench, which compares the first 15 ms of its own transistor run with the model on the same stimulus, with each OTA's nominal gain and coupling and no offset. The model rows take the worst comparator-referred offset of the OTAs over 20 seeds, of either sign (-50.7, -47.1 and -53.7 mV at tt, ss_cold and ff_hot), and hold with it. The tone runs at tt and ss_cold stop at 23.62 and 17.80 ms, after the 15.5 ms that the comparison needs, but the bench fails as a whole; the same comparison on those records reads 5.5 and 2.2 us (failure notes, section 37).
+The model, decoder and flow figures come from the same run; `doc/datasheet.md` gives every row at each corner. The model's figures use the capacitances of the extracted array and the blocks' parameters simulated at each corner, with each OTA's lowest gain and largest supply coupling over 20 mismatch seeds. model_match takes its figure from the tone bench, which compares the first 15 ms of its own transistor run with the model on the same stimulus, with each OTA's nominal gain and coupling and no offset. The model rows take the worst comparator-referred offset of the OTAs over 20 seeds, of either sign (+57.4, +54.3 and +59.6 mV at tt, ss_cold and ff_hot), and hold with it. The tone runs stop at 10.32, 2.73 and 9.42 ms at tt, ss_cold and ff_hot, before the 15.5 ms that the comparison needs (failure notes, section 40).
 
-With the array's wiring mirrored between the halves (failure notes, section 29), the supply rejection of the nominal runs reads 83.78, 93.14 and 84.65 dB at tt, ss_cold and ff_hot, against 46.2 dB at ff_hot with the earlier drawing, and the four mismatch samples, which now all complete, read 71.9, 65.9, 67.5 and 59.6 dB. The OTAs' measured coupling alone keeps the worst sample near 53 dB even with a perfect array, so the samples are held to the specification's 40 dB and the nominal runs to 70 dB.
+With the array's wiring mirrored between the halves (failure notes, section 29) and the summing-node switches' gates on vsw (section 39), the supply rejection of the nominal runs reads 86.81, 89.42 and 86.48 dB at tt, ss_cold and ff_hot. The mismatch samples that complete read 65.66, 62.94, 91.93 and 64.68 dB at tt, 59.90 dB (sample 2) at ss_cold and 62.55, 74.93 and 75.46 dB (samples 2 to 4) at ff_hot, and `make record-psrr-samples` reads 62.55 to 75.46 dB on the ten of twelve samples at ff_hot that complete. The OTAs' measured coupling alone keeps the worst sample near 53 dB even with a perfect array, so the samples are held to the specification's 40 dB and the nominal runs to 70 dB.
 
-Further figures of the same runs follow. The output common mode at release is within 0.11 mV of vcmo at every corner and within 3.10 mV on the four mismatch samples. While the switched-capacitor sensing runs, the outputs rest a few millivolts above vcmo, up to 4.47 mV at ff_hot against the plan's 3 mV (failure notes, section 30).
+Further figures of the same runs follow. The output common mode at release is within 0.11 mV of vcmo at every corner and within 3.29 mV on the mismatch samples whose runs reach release. While the switched-capacitor sensing runs, the outputs rest a few millivolts above vcmo, up to 4.36 mV at ff_hot and 6.75 mV on ff_hot sample 2, against the plan's 3 mV (failure notes, section 30).
 
 | Figure | Plan | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Output common-mode error at release, worst OTA (mV) | 10 | -0.016 (samples -3.10, 1.46, -2.00, -2.79) | -0.051 | -0.103 |
-| Output common-mode error over the last eight clock periods of supply_ripple, worst OTA (mV) | 3 | 3.29 (samples 5.04, 4.69, 3.02, 3.75) | 2.19 | 4.47 |
-| Newton iterations per clock period (supply_ripple) | 600 (900 aimed at) | 1,054 (samples 1,000, 1,101, 1,030, 1,111) | 1,153 | 1,100 |
-| Mean supply power, 2 ms scratch tone run of the present design (uW) | 150 | 50.8 | 44.2 | 57.7 |
+| Output common-mode error at release, worst OTA (mV) | 10 | -0.036 (samples -3.19, 1.63, -2.04, -2.73) | -0.050 (samples 2 and 3: 1.66, -2.69) | -0.101 (samples -3.29, 1.60, -2.10, -2.88) |
+| Output common-mode error over the last eight clock periods of supply_ripple, worst OTA (mV) | 3 | 3.45 (samples 5.32, 5.11, 3.20, 3.99) | 2.19 (sample 2: 4.16) | 4.36 (samples 2 to 4: 6.75, 3.56, 5.19) |
+| Newton iterations per clock period (supply_ripple) | 600 (900 aimed at) | 1,017 (samples 1,011, 1,030, 952, 1,053) | 1,114 (sample 2: 1,212) | 1,067 (samples 2 to 4: 1,053, 1,101, 1,127) |
+| Mean supply power of the tone run, stand-in with the gate current off (uW) | 150 | 53.26 | 45.89 | 60.41 |
 
 The block figures below come from the block benches at each corner (`signoff sim`, 2026-12-20, after the mends of failure notes section 20; the OTA rows from the `signoff sim` runs of ota_loop on 2026-12-21 with the common-mode feedback of failure notes section 30; the bias, switch and clock generator rows from the `signoff sim` runs of bias_block, sw_block and clkgen_block on 2026-12-21 with the switch gate rail of section 39), and the ladder rows from `scripts/ladder_ratios.py` with ideal OTAs.
 
@@ -170,7 +170,7 @@ The transistor-level tone run is `make tone`. It stops with 'timestep too small'
 | `make records` | the passives at every corner and the tone at ss_cold with a source common mode of 0.40 and 0.60 V (`passives.txt`, `source_cm.txt`) |
 | `make record-match` | model_match on the tone records that `make record-dense` leaves in `build/record`, at every corner (`match.txt`) |
 
-`make plot-response`, `make plot-match` and `make plot-psrr` rerun the model benches (and the tone bench at ss_cold) and write the datasheet's plots, `make flow` runs the decoder's OpenROAD flow into `build/flow`, and `make reset-test` runs the decoder's reset test.
+`make plot-response` and `make plot-psrr` rerun the model benches and `make plot-match` plots the stand-in's tone record at ss_cold, each writing a datasheet plot, `make flow` runs the decoder's OpenROAD flow into `build/flow`, and `make reset-test` runs the decoder's reset test.
 
 The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshunt` are a copy of the kit's model files with `swigate` set to 0, made under `build/nogate` by `make nogate-models`; they are never committed and give no signed-off figure. The records of `standin` and `repro-stop` were made on 2026-12-21 on the present design. Those of `record-reltol`, `record-rshunt` and `records` were made with the schematic array and its estimated wire loads, before the array was drawn, and have not been rerun since.
 
@@ -194,22 +194,23 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 
 ## 7 Run time
 
-The plan budgets 600 Newton iterations per clock period on the whole channel, and the rebuilt clock generator aimed at 900. The channel benches read 1,000 to 1,153 on the supply_ripple runs of this release and 972 on the startup run at tt, against 1,183 to 1,423 with the old clock generator; the clock generator alone reads 1,230 to 1,442 on its own bench (failure notes, sections 13, 16 and 33). Each transient bench's time limit is set from that rate: 75 minutes for tone, whose command also characterises the model, 45 for supply_ripple and 30 for startup.
+The plan budgets 600 Newton iterations per clock period on the whole channel, and the rebuilt clock generator aimed at 900. The channel benches read 952 to 1,212 on the supply_ripple runs of this release that complete, against 1,183 to 1,423 with the old clock generator; the clock generator alone reads 1,111 to 1,461 on its own bench (failure notes, sections 13, 16 and 33). Each transient bench's time limit is set from that rate: 75 minutes for tone, whose command also characterises the model, 45 for supply_ripple and 30 for startup.
 
-`.ci/run` prints its own CPU time, the user and system time of every child, as its last line. On a clean clone of this release (commit a9a333e) it took 3,140 s on 8 cores with nothing else running and printed 14,220 s (237.0 CPU minutes), over the 210 CPU minutes that keep a 2-core machine inside CI's two hours: at CPU time over two, a 2-core run would take about 119 minutes. It was not timed on 2 cores, where each Newton iteration costs less than with eight runs sharing the memory. Of the 3,140 s, the tests took 123 s, `signoff run signoff/cap_array.toml` about 40 s, the specification rows of `signoff/squelch.toml` 2,251 s and its three planted faults 726 s.
+`.ci/run` prints its own CPU time, the user and system time of every child, as its last line. On a clean clone of commit e68b94c it took 1,907 s on 8 cores with nothing else running and printed 11,491 s (191.5 CPU minutes), under the 210 CPU minutes that keep a 2-core machine inside CI's two hours. It stays under only because its transients stop early: every tone run stops before 10.4 ms of its 25.5 ms, every startup run in the supply ramp, and four of the twelve supply_ripple samples before their end. psrr_mismatch now runs its four samples at every corner, twelve whole-channel runs where it ran four, and by the run times below the same CI run with every transient completing would cost roughly 280 CPU minutes. It was not timed on 2 cores. Of the 1,907 s, the tests took 63 s, `signoff run signoff/cap_array.toml` about 20 s, the specification rows of `signoff/squelch.toml` 1,434 s and its three planted faults 387 s.
 
 The runs below cost most of it, each on one core for the time given (wall time of each run in that CI run, from its run folders).
 
 | Run | Time (s) | Note |
 |---|---|---|
-| supply_ripple at tt, ss_cold, ff_hot | 1,223, 1,257, 1,293 | all three complete |
-| supply_ripple, four mismatch samples at tt | 1,244, 1,323, 1,171, 985 | all four complete now; three stopped at 8.99, 8.12 and 1.05 ms before |
-| tone at tt, ss_cold, ff_hot, with the model's characterisation | 1,982, 1,747, 312 | stops at 23.62, 17.80 and 1.16 ms, against 17.63, 5.95 and 15.15 ms before |
-| startup at tt, ss_cold, ff_hot | 640, 22, 19 | tt completes now; ss_cold and ff_hot stop in the supply ramp |
-| model at tt, ss_cold, ff_hot | 267, 241, 398 | characterisation of the OTAs over 20 seeds, then the rows with both signs of the worst offset |
-| decoder bench | 189 | |
-| decoder flow, 2 threads | 430 | |
-| planted faults (ota_loop, model and decoder benches again) | 726 | |
+| supply_ripple at tt, ss_cold, ff_hot | 584, 668, 687 | all three complete |
+| supply_ripple, four mismatch samples at tt | 593, 710, 549, 718 | all four complete |
+| supply_ripple, four mismatch samples at ss_cold | 28, 805, 170, 40 | samples 1, 3 and 4 stop at 62.0 us, 2.23 ms and 6.4 ns |
+| supply_ripple, four mismatch samples at ff_hot | 199, 656, 639, 664 | sample 1 stops at 3.78 ms |
+| tone at tt, ss_cold, ff_hot, with the model's characterisation | 500, 226, 510 | stop at 10.32, 2.73 and 9.42 ms |
+| startup at tt, ss_cold, ff_hot | 9, 12, 9 | all three stop in the supply ramp |
+| model at tt, ss_cold, ff_hot | 188, 180, 204 | characterisation of the OTAs over 20 seeds, then the rows with both signs of the worst offset |
+| decoder bench | 148 | |
+| decoder flow, 2 threads | 287 | |
+| planted faults (ota_loop, model and decoder benches again) | 387 | |
 
-The changes of this release moved the cost as follows. The rebuilt clock generator cut the iterations per clock period of the supply_ripple runs by 14 to 19 % (1,223 to 1,054 at tt, 1,423 to 1,153 at ss_cold, 1,333 to 1,100 at ff_hot). More of the channel's transients now run to their end or further before they stop: the four mismatch samples and the startup run at tt complete, and the tone runs at tt and ss_cold run 6 and 12 ms further. The CPU time moved from 238.6 to 237.0 minutes. The model bench now runs its rows with both signs of the worst comparator-referred offset, and its nominal OTA's characterisation fell from 36 to 13 s; its runs took 241 to 398 s against 270 to 430 s before. The CPU time stands in `signoff/pending` as the project's own row.
-
+Each supply_ripple run took 550 to 800 s here against 985 to 1,323 s in the release before, in which more runs shared the machine for longer. The switch gate rail adds twelve transistors to the channel's 480, and the supply_ripple runs read 1,017, 1,114 and 1,067 iterations per clock period at tt, ss_cold and ff_hot against 1,054, 1,153 and 1,100 before it. The CPU time stands in `signoff/pending` as the project's own row.

@@ -55,26 +55,26 @@ The benches drive the channel through 10 kOhm on each input, with 20 ns clock ed
 
 ## 4 Specification
 
-The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). Every figure comes from `signoff run signoff/squelch.toml --only spec` on 2026-12-21, with the clock generator whose delays are current-starved stages and the model with the comparator-referred offset of the OTAs. The `.ci/run` of this release (commit a9a333e) on a clean clone printed the same figures.
+The table gives each row of the specification with its limit, its figure at each corner, the margin of the worst figure and the netlist it comes from. "Extracted array" means the channel with the capacitor array extracted from its layout and every other cell from its schematic. "Model" means the real-number model with the capacitances of the extracted array and the parameters of the schematic blocks. A run marked "stops" ended with "timestep too small" on the kit's PSP 103.6 models and gave no figure (section 8). Every figure comes from the `.ci/run` of commit e68b94c on a clean clone on 2026-12-21, with the summing-node switches driven from vsw and the model with the comparator-referred offset of the OTAs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | From |
 |---|---|---|---|---|---|---|
-| function_tt, period error 10 to 25 ms (%) | at most 5 | stops at 23.62 ms | | | none | extracted array |
-| function, period error 10 to 25 ms (%) | at most 5 | stops at 23.62 ms | stops at 17.80 ms | stops at 1.16 ms | none | extracted array |
-| power (uW) | at most 150 at tt | stops at 23.62 ms | | | none | extracted array |
+| function_tt, period error 10 to 25 ms (%) | at most 5 | stops at 10.32 ms | | | none | extracted array |
+| function, period error 10 to 25 ms (%) | at most 5 | stops at 10.32 ms | stops at 2.73 ms | stops at 9.42 ms | none | extracted array |
+| power (uW) | at most 150 at tt | stops at 10.32 ms | | | none | extracted array |
 | stability_dm, phase margin (deg) | at least 60 | 79.8 | 80.3 | 79.0 | 19.0 | schematic OTA with its loads |
 | stability_cm, phase margin (deg) | at least 45 | 62.3 | 62.0 | 63.3 | 17.0 | schematic OTA with its loads |
-| startup (ms) | at most 5 | 0.123 | stops at 67.1 us | stops at 42.2 us | none | extracted array |
-| psrr (dB) | at least 40 | 83.78 | 93.14 | 84.65 | 43.78 | extracted array |
-| psrr_mismatch, four samples at tt (dB) | at least 40 | 71.9, 65.9, 67.5, 59.6 | | | 19.6 | extracted array |
-| psrr_stretch (dB, gates nothing) | at least 55 at tt | 83.78 | | | 28.78 | extracted array |
-| flatness, 67.0 to 254.1 Hz (dB) | at most 1.0 | 0.551 | 0.558 | 0.564 | 0.436 | model |
+| startup (ms) | at most 5 | stops at 52.2 us | stops at 43.4 us | stops at 42.2 us | none | extracted array |
+| psrr (dB) | at least 40 | 86.81 | 89.42 | 86.48 | 46.48 | extracted array |
+| psrr_mismatch, four samples at each corner (dB) | at least 40 | 65.66, 62.94, 91.93, 64.68 | sample 2: 59.90; samples 1, 3, 4 stop at 62.0 us, 2.23 ms, 6.4 ns | samples 2 to 4: 62.55, 74.93, 75.46; sample 1 stops at 3.78 ms | none | extracted array |
+| psrr_stretch (dB, gates nothing) | at least 55 at tt | 86.81 | | | 31.81 | extracted array |
+| flatness, 67.0 to 254.1 Hz (dB) | at most 1.0 | 0.550 | 0.557 | 0.563 | 0.437 | model |
 | attenuation_300, 150 Hz over 300 Hz (dB) | at least 30 | 33.63 | 33.64 | 33.67 | 3.63 | model |
-| tone_edges, period error 60 to 200 ms, worst comparator-referred offset (%) | at most 5 | 0.605 | 0.563 | 0.731 | 4.27 | model |
-| psrr_model (dB) | at least 40 | 62.7 | 57.2 | 60.8 | 17.2 | model |
+| tone_edges, period error 60 to 200 ms, worst comparator-referred offset (%) | at most 5 | 0.517 | 0.484 | 0.735 | 4.26 | model |
+| psrr_model (dB) | at least 40 | 63.7 | 57.8 | 62.1 | 17.8 | model |
 | tones_named (of 50) | at least 48 | 50 | 50 | 50 | 2 | model and decoder |
 | false_opens (tones) | at most 0 | 0 | 0 | 0 | 0 | model and decoder |
-| model_match, edge error (us) | at most 100 | stops at 23.62 ms | stops at 17.80 ms | stops at 1.16 ms | none | tone bench's transistor run and model |
+| model_match, edge error (us) | at most 100 | stops at 10.32 ms | stops at 2.73 ms | stops at 9.42 ms | none | tone bench's transistor run and model |
 | decoder_bench (failures) | at most 0 | 0 | | | 0 | decoder around the model at tt |
 | decoder_reset (unknown output bits) | at most 0 | 0 | | | 0 | decoder in Icarus |
 | flow_setup, worst slack (ns) | at least 0 | 9.71 (slow) | | | 9.71 | routed decoder, slow and fast |
@@ -82,34 +82,34 @@ The table gives each row of the specification with its limit, its figure at each
 | flow_violations | at most 0 | 0 | | | 0 | routed decoder |
 | array_flatness (dB, signoff/cap_array.toml) | at most 1.0 | 0.503 | 0.504 | 0.503 | 0.496 | extracted array, ideal OTAs |
 
-The rows that stop stand in `signoff/pending` under 'tool:' with their stop instants and stand-in figures. The startup row holds its completed run at tt but fails as a whole, because the runs at ss_cold and ff_hot stop in the supply ramp. The tone runs at tt and ss_cold stop after the first 15.5 ms that model_match judges, and the same comparison on their records reads 5.5 and 2.2 us, but the tone bench fails as a whole. The stand-in with the gate current off on the present design (`make standin`, not signed off) reads a period error of 1.02, 1.05 and 0.48 %, 50.95 uW at tt, a startup of 0.123 ms and a supply rejection of 89.08, 90.43 and 91.09 dB at tt, ss_cold and ff_hot, 59.03 to 76.09 dB on the four samples, and a model_match edge error of 4.1, 2.1 and 6.7 us (doc/records/standin.txt).
+The rows that stop stand in `signoff/pending` under 'tool:' with their stop instants and stand-in figures. The startup runs stop in the supply ramp, and the tone runs stop before the first 15.5 ms that model_match judges. psrr_mismatch holds on every sample that completes, the least being 59.90 dB (ss_cold, sample 2), but four of its twelve runs stop. The stand-in with the gate current off on the present design (`make standin`, not signed off) reads a period error of 1.05, 1.02 and 0.47 %, 53.26 uW at tt, a startup of 0.123 ms and a supply rejection of 86.93, 85.18 and 80.94 dB at tt, ss_cold and ff_hot, 62.75 to 74.20 dB on the four samples at tt, 58.37 to 72.79 dB at ss_cold and 61.74 to 77.57 dB at ff_hot, and a model_match edge error of 5.9, 2.5 and 6.8 us (doc/records/standin.txt).
 
 The transistor rows judge the 203.5 Hz tone, and all 50 standard tones are judged on the model. The 25 ms transistor run holds at most one rising edge of a 67.0 Hz tone in its 10 to 25 ms window, and at 254.1 Hz it starts with the 257.6 Hz ladder mode (time constant 11.25 ms) still decaying, which the model shows settling from 60 ms.
 
-The OTAs' input offsets reach the comparator through the ladder's DC gains (4.77, 1.83, 4.04, 1.42 and 1.86 from V1 to V5), and the comparator is not trimmed. The model rows (flatness, attenuation_300, tone_edges, tones_named and false_opens) are judged with the comparator-referred offset of the worst of the 20 mismatch seeds that the model bench characterises, run with both signs, of which the worse figure is taken. That offset is -50.7, -47.1 and -53.7 mV at tt, ss_cold and ff_hot, and the least tone that keeps every comparator edge with it, with the 200 mVrms interferer present, is 44.3, 41.1 and 47.0 mVrms at 254.1 Hz, the band frequency with the least ladder gain (model bench, `signoff sim` on 2026-12-21). psrr_model and model_match take no offset, because the first is a small-signal figure and the second compares with a nominal transistor run, which has none.
+The OTAs' input offsets reach the comparator through the ladder's DC gains (4.77, 1.83, 4.04, 1.42 and 1.86 from V1 to V5), and the comparator is not trimmed. The model rows (flatness, attenuation_300, tone_edges, tones_named and false_opens) are judged with the comparator-referred offset of the worst of the 20 mismatch seeds that the model bench characterises, run with both signs, of which the worse figure is taken. That offset is +57.4, +54.3 and +59.6 mV at tt, ss_cold and ff_hot, and the least tone that keeps every comparator edge with it, with the 200 mVrms interferer present, is 48.8, 46.1 and 51.0 mVrms at 254.1 Hz, the band frequency with the least ladder gain (model bench in the same CI run). psrr_model and model_match take no offset, because the first is a small-signal figure and the second compares with a nominal transistor run, which has none.
 
-The model's supply rejection counts each OTA's own coupling, the worst of 20 mismatch seeds with the sign that adds at the output, so it lies below the nominal transistor figure, which holds no mismatch. With the array's wiring mirrored between the halves the nominal transistor runs read 86 to 89 dB, against 46.2 dB at ff_hot with the earlier drawing. The plot below gives the model's rejection from 20 Hz to 4 kHz at each corner, where at every frequency the OTAs' couplings take the signs that add most, with the transistor points of the nominal supply_ripple runs and of the four mismatch samples from the signoff run of this release (`scripts/plot_psrr.py`, as `make plot-psrr` calls it, on the model benches that `make plot-response` ran on 2026-12-21). Its lowest point, 53.5 dB at ss_cold, lies at 255 Hz, where the ladder's gain peaks.
+The model's supply rejection counts each OTA's own coupling, the worst of 20 mismatch seeds with the sign that adds at the output, so it lies below the nominal transistor figure, which holds no mismatch. The nominal transistor runs read 86.5 to 89.4 dB. The plot below gives the model's rejection from 20 Hz to 4 kHz at each corner, where at every frequency the OTAs' couplings take the signs that add most, with the transistor points of the nominal supply_ripple runs and of the mismatch samples that complete in the same CI run (`make plot-psrr` on 2026-12-21, on commit 4396ce6 with only the plots changed). Its lowest point, 52.9 dB at ss_cold, lies at 255 Hz, where the ladder's gain peaks.
 
 ![Supply rejection at each corner](psrr.png)
 
 ## 5 Filter response
 
-The response below is the model's, from the input pins to the ladder output, with the anti-alias section, the capacitances of the extracted array and each OTA's lowest gain of 20 mismatch seeds at each corner. The left panel runs from 20 Hz to 4 kHz, where the stopband and the ladder's notches at 308 and 428 Hz can be read, and the panels beside it show the passband ripple and the fall to 300 Hz. The passband ripple is that of the 0.5 dB prototype plus the anti-alias droop. The plot was made by `make plot-response` on 2026-12-21 from the model benches of this release before its commit, whose flatness and attenuation at 300 Hz are those of the rows above. Near 4 kHz the clock image at 8,064 Hz less the tone enters the fit and reads about 0.4 dB high.
+The response below is the model's, from the input pins to the ladder output, with the anti-alias section, the capacitances of the extracted array and each OTA's lowest gain of 20 mismatch seeds at each corner. The left panel runs from 20 Hz to 4 kHz, where the stopband and the ladder's notches at 308 and 428 Hz can be read, and the panels beside it show the passband ripple and the fall to 300 Hz. The passband ripple is that of the 0.5 dB prototype plus the anti-alias droop. The plot was made by `make plot-response` on 2026-12-21 on commit 4396ce6, whose model benches read the flatness and attenuation at 300 Hz of the rows above. Near 4 kHz the clock image at 8,064 Hz less the tone enters the fit and reads about 0.4 dB high.
 
 ![Model response at each corner](response.png)
 
-The model's parameters at each corner come from the block simulations that the model bench makes before every run.
+The model's parameters at each corner come from the block simulations that the model bench makes before every run, here those of the CI run of section 4.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| OTA DC gain, lowest of 5 positions and 20 seeds (dB) | 70.6 | 73.7 | 66.6 |
-| OTA supply coupling referred to the input, largest of 5 positions and 20 seeds (dB) | -84.7 | -75.3 | -82.0 |
-| OTA output common-mode error at rest, sense held at the output average, mean and sigma over 5 positions and 20 seeds (mV) | 0.03, 1.72 | 0.02, 1.71 | -0.03, 1.74 |
-| OTA output common-mode error at rest, worst of 5 positions and 20 seeds (mV) | 4.95 | 4.92 | 4.92 |
-| OTA input offset, sigma over 5 positions and 20 seeds (mV) | 3.43 | 3.33 | 3.51 |
-| Comparator-referred offset of the OTAs, sigma over 20 seeds (mV) | 25.9 | 24.7 | 27.0 |
-| Comparator-referred offset applied to the model rows, worst seed (mV) | -50.7 | -47.1 | -53.7 |
-| Least tone at 254.1 Hz that keeps every edge with that offset (mVrms) | 44.3 | 41.1 | 47.0 |
+| OTA DC gain, lowest of 5 positions and 20 seeds (dB) | 70.9 | 74.1 | 66.9 |
+| OTA supply coupling referred to the input, largest of 5 positions and 20 seeds (dB) | -85.9 | -79.5 | -84.6 |
+| OTA output common-mode error at rest, sense held at the output average, mean and sigma over 5 positions and 20 seeds (mV) | -0.05, 1.44 | -0.06, 1.43 | -0.13, 1.46 |
+| OTA output common-mode error at rest, worst of 5 positions and 20 seeds (mV) | 3.70 | 3.64 | 3.73 |
+| OTA input offset, sigma over 5 positions and 20 seeds (mV) | 3.33 | 3.21 | 3.40 |
+| Comparator-referred offset of the OTAs, sigma over 20 seeds (mV) | 21.6 | 21.1 | 21.8 |
+| Comparator-referred offset applied to the model rows, worst seed (mV) | +57.4 | +54.3 | +59.6 |
+| Least tone at 254.1 Hz that keeps every edge with that offset (mVrms) | 48.8 | 46.1 | 51.0 |
 | Comparator thresholds, rising and falling (mV) | 10.95, -10.88 | 9.32, -9.30 | 12.50, -12.37 |
 | Comparator delay, 10 mV overdrive (us) | 0.41 | 0.38 | 0.39 |
 | Anti-alias poles (Hz) | 1,767 and 2,952 | 1,496 and 2,505 | 2,113 and 3,527 |
@@ -117,7 +117,7 @@ The model's parameters at each corner come from the block simulations that the m
 
 ## 6 Tone run
 
-The model steps at each clock phase. The anti-alias section is integrated exactly for an input that is linear between steps, with the ladder's input capacitor on its output in phase 2. The ladder follows the charge balance of each summing node with the OTA's finite gain and input-referred supply coupling, and the smoothed output is one exponential between steps, so that each comparator edge is placed at its exact threshold crossing plus the comparator's delay. The plot compares the model with the channel on transistors at ss_cold, from the tone bench of the signoff run of 2026-12-21, whose transistor run stops at 17.80 ms after the 15 ms that model_match compares (`scripts/plot_match.py` on that run folder; `make plot-match` reruns the bench). Over those 15 ms the rising edges of the two lie within 2.2 us of each other.
+The model steps at each clock phase. The anti-alias section is integrated exactly for an input that is linear between steps, with the ladder's input capacitor on its output in phase 2. The ladder follows the charge balance of each summing node with the OTA's finite gain and input-referred supply coupling, and the smoothed output is one exponential between steps, so that each comparator edge is placed at its exact threshold crossing plus the comparator's delay. The plot compares the model with the channel on transistors at ss_cold, from the stand-in's tone run with the gate current off (`make standin`, plotted by `make plot-match`), because the same run on the kit's models stops at 2.73 ms. Over the first 15 ms the rising edges of the two lie within 2.5 us of each other.
 
 ![Tone run, transistors against the model](tone_match.png)
 
@@ -170,21 +170,21 @@ Two parts of that check are left out and stand in `signoff/pending`. The router 
 
 ## 8 Power, area and run times
 
-The tone run at tt stops before its end on the kit's models, so power has no signed-off figure. 2 ms scratch runs of the tone deck with the present design read 50.8, 44.2 and 57.7 uW at tt, ss_cold and ff_hot, and the stand-in with the gate current off 50.95 uW at tt, against the 150 uW limit. The clock generator draws 0.03 uW at tt (clkgen bench).
+The tone run at tt stops before its end on the kit's models, so power has no signed-off figure. The stand-in with the gate current off reads 53.26, 45.89 and 60.41 uW at tt, ss_cold and ff_hot, against the 150 uW limit at tt. Of that, the switch gate rail takes 2 uA from vdd (2.4 uW at tt) and the clock generator 0.02 uW at tt from vdd (bias and clkgen benches).
 
 The drawn part of the channel is the capacitor array, 288.7 by 385.0 um (0.111 mm2), shown below as drawn by `layout/cap_array.tcl` (`make plot-layout`). The other cells of the channel are schematics. The routed decoder's core is 176 by 174 um.
 
 ![Capacitor array](cap_array.png)
 
-The figures below are wall times in the `.ci/run` of this release (2026-12-21, commit a9a333e) on 8 cores of this machine, each run on one ngspice thread beside the others.
+The figures below are wall times in the `.ci/run` of commit e68b94c on a clean clone (2026-12-21) on 8 cores of this machine, each run on one ngspice thread beside the others. The transient runs stop early on the kit's models (section 4), so these times are short of what complete runs would take.
 
 | Run | Time |
 |---|---|
-| model bench at one corner (characterisation of the array, OTAs over 20 seeds, comparator and passives, then the model with both signs of the worst offset) | 241 to 398 s |
-| tone bench at one corner (characterisation, then the transistor run to its stop and the model) | 312 to 1,982 s |
-| supply_ripple at one corner or mismatch sample, 15.5 ms | 985 to 1,323 s |
-| decoder bench (characterisation at tt, 50 tones and the interferer alone with both signs of the offset, reset test) | 189 s |
-| decoder flow, synthesis to routed layout and timing, 2 threads | 430 s |
-| `.ci/run` on a clean clone: build, 257 tests, both sign-off configurations | 3,140 s (237.0 CPU minutes) |
-| of which the specification rows of `signoff/squelch.toml` | 2,251 s |
-| of which its three planted faults | 726 s |
+| model bench at one corner (characterisation of the array, OTAs over 20 seeds, comparator and passives, then the model with both signs of the worst offset) | 180 to 204 s |
+| tone bench at one corner (characterisation, then the transistor run to its stop and the model) | 226 to 510 s |
+| supply_ripple at one corner or mismatch sample, 15.5 ms, runs that complete | 549 to 805 s |
+| decoder bench (characterisation at tt, 50 tones and the interferer alone with both signs of the offset, reset test) | 148 s |
+| decoder flow, synthesis to routed layout and timing, 2 threads | 287 s |
+| `.ci/run` on a clean clone: build, 259 tests, both sign-off configurations | 1,907 s (191.5 CPU minutes) |
+| of which the specification rows of `signoff/squelch.toml` | 1,434 s |
+| of which its three planted faults | 387 s |

@@ -228,4 +228,8 @@ The swn switches and their dummies took their gates from lines that swing to vdd
 
 Every swn gate line now swings to vsw, a rail made in bias from two vbp units, cascoded by vbpc, into two stacked NMOS diodes of 0.5/2 um, with a 4 pF MIM capacitor. vsw sits two NMOS gate-source voltages above vss, so the switches' overdrive follows their own threshold: 0.942, 1.005 and 0.818 V at tt, ss_cold and ff_hot, 33.1 and 53.7 dB below the ripple on vdd at tt and ff_hot (bias_block). At ss_cold the stack asks for more than the source gives, vsw sits 75 mV below vdd and follows its ripple, but there a closed switch draws only 33 fA. clkgen drives p1e and p2e from vsw, and four new drivers on vsw make the dummy lines p1d and p2d from p1 and p2, with the timing that p1b and p2b gave the dummies, and the reset lines rsts and rstsb, so that the summing-node resets and their dummies swing to vsw as well. A closed swn at vcmi now draws 0.30 pA at ff_hot against 10.4 pA from vdd, its on-resistance is at most 48 kOhm from 0.20 to 0.35 V at every corner (0.19 us with 4 pF), and each dummy line rises 7.1 ns or more after its switch's early phase has fallen (sw_block and clkgen_block at each corner). The rail costs 2 uA, 2.4 uW at tt.
 
-The same record on the mended channel reads 86.48 dB nominal and 62.55 to 75.46 dB on the ten samples that complete; samples 1 and 7 stop with 'timestep too small' at 3.78 and 1.79 ms, as in section 5. The draws of a seed change with the netlist, so the record compares the two spreads, not the same dies.
+The same record on the mended channel reads 86.48 dB nominal and 62.55 to 75.46 dB on the ten samples that complete; samples 1 and 7 stop with 'timestep too small' at 3.78 and 1.79 ms, as in section 5. The draws of a seed change with the netlist, so the record compares the two spreads, not the same dies. The model's characterisation runs each OTA with the bias cell, so its seeds drew new dies too: the comparator-referred offset of the OTAs now has a sigma of 21.6, 21.1 and 21.8 mV at tt, ss_cold and ff_hot against 25.9, 24.7 and 27.0 mV, and its worst seed +57.4, +54.3 and +59.6 mV against -50.7, -47.1 and -53.7 mV, with which every model row still holds (clean-clone CI of commit e68b94c).
+
+## 40 Stop instants with the switch gate rail
+
+With the switch gate rail of section 39 the stops of section 37 moved again (clean-clone CI of commit e68b94c, 2026-12-21). The tone runs stop at 10.32 ms (tt), 2.73 ms (ss_cold) and 9.42 ms (ff_hot), so no record holds the 15.5 ms that the model comparison needs, where the records at tt and ss_cold did before. The startup run at tt, which completed, now stops in the supply ramp at 52.2 us, as those at ss_cold (43.4 us) and ff_hot (42.2 us) do. Of the twelve supply_ripple samples, sample 1 at ff_hot stops at 3.78 ms and samples 1, 3 and 4 at ss_cold at 62.0 us, 2.23 ms and 6.4 ns. Every nominal supply_ripple run completes. The stand-in with the gate current off completes every one of these runs (make standin). The CPU time of that CI run fell to 191.5 minutes mostly because its transients stopped earlier; the iterations per clock period of the supply_ripple runs moved only from 1,054, 1,153 and 1,100 to 1,017, 1,114 and 1,067 at tt, ss_cold and ff_hot.
