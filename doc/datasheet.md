@@ -51,7 +51,7 @@ Every row is judged at the three corners below. The rows on the model take their
 | ss_cold | slow | 1.08 | -20 | worst case |
 | ff_hot | fast | 1.32 | 85 | best case |
 
-The benches drive the channel through 10 kOhm on each input, with 20 ns clock edges, and release rst_n 0.5 ms after the operating point at full supply. The tone test is a 203.5 Hz tone at 100 mVrms with a 1 kHz interferer at 200 mVrms, differential, both starting at release from zero phase. The supply test is 50 mVpp at 201.6 Hz on the rail from release.
+The benches drive the channel through 10 kOhm on each input, with 20 ns clock edges, and release rst_n 0.5 ms after the operating point at full supply. The tone test is a 203.5 Hz tone at 100 mVrms with a 1 kHz interferer at 200 mVrms, differential, both starting at release from zero phase. The supply test is 50 mVpp at 201.6 Hz on the rail from release, judged over the last two ripple periods of a 15 ms run. The 201.6 Hz part of the ladder's differential output is fitted there together with DC and the ladder's three slowest modes, because the transient that the OTAs' offsets start at release is still decaying in that window and a plain 201.6 Hz DFT would read it as ripple.
 
 ## 4 Specification
 
