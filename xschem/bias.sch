@@ -169,7 +169,8 @@ C {sg13g2_pr/cap_cmim.sym} 3600 -450 0 0 {name=CS model=cap_cmim w=51.6e-6 l=51.
 C {lab_pin.sym} 3600 -480 0 1 {name=l89 lab=vsw}
 C {lab_pin.sym} 3600 -420 0 1 {name=l90 lab=vss}
 T {4 pF: a 100 fF line charging from vsw pulls it down by about 22 mV} 3700 -462 0 0 0.2 0.2 {}
-T {vsw sits near 0.95 V at tt and 0.83 V at ff_hot, where the swn gate current
-is a tenth of its value at vdd, and the cascode keeps the ripple on it
-about 30 dB below the ripple on vdd. At ss_cold the stack asks for more
-than the source can give, and vsw sits a few tens of mV below vdd.} 3560 -300 0 0 0.2 0.2 {}
+T {vsw sits at 0.94 V at tt and 0.82 V at ff_hot, where a closed swn draws
+an eighth and a thirtieth of the gate current that vdd would give it, and
+the cascode holds the ripple on vsw 33 and 54 dB below that on vdd. At
+ss_cold the stack asks for more than the source can give, and vsw sits
+75 mV below vdd, where the gate current is negligible.} 3560 -300 0 0 0.2 0.2 {}

@@ -74,6 +74,7 @@ The block figures below come from the block benches at each corner (`signoff sim
 | Bias current with ibias (uA) | bias_block | 10.84 | 10.03 | 11.18 | 12 |
 | vcmo / vcmi (V) | bias_block | 0.504 / 0.277 | 0.548 / 0.300 | 0.460 / 0.252 | 0.50 / 0.25 to 0.30 |
 | Switch gate rail vsw (V) / its ripple against the ripple on vdd (dB) | bias_block | 0.942 / -33.1 | 1.005 / -4.4 | 0.818 / -53.7 | printed |
+| Switch gate rail drop for a 100 fF line / settling to 1 mV (mV / us) | bias_block | 23.0 / 1.60 | 21.9 / 0.79 | 22.0 / 1.67 | printed |
 | Transmission gate on-resistance, worst 0.15 to 0.85 V (kOhm) | sw_block | 17.2 | 320 | 5.83 | 660 at ss_cold |
 | Transmission gate injected charge at 0.5 V / open leakage (fC / pA) | sw_block | -0.107 / 0.26 | -0.075 / 0.04 | -0.135 / 5.35 | printed |
 | NMOS switch at vcmi, gate from vsw, on-resistance 0.20 to 0.35 V (kOhm) | sw_block | 34.8 | 44.8 | 48.0 | 750 at ss_cold (3 us with 4 pF) |
@@ -196,7 +197,7 @@ The scratch models of `standin`, `repro-stop`, `record-reltol` and `record-rshun
 
 The plan budgets 600 Newton iterations per clock period on the whole channel, and the rebuilt clock generator aimed at 900. The channel benches read 952 to 1,212 on the supply_ripple runs of this release that complete, against 1,183 to 1,423 with the old clock generator; the clock generator alone reads 1,111 to 1,461 on its own bench (failure notes, sections 13, 16 and 33). Each transient bench's time limit is set from that rate: 75 minutes for tone, whose command also characterises the model, 45 for supply_ripple and 30 for startup.
 
-`.ci/run` prints its own CPU time, the user and system time of every child, as its last line. On a clean clone of commit e68b94c it took 1,907 s on 8 cores with nothing else running and printed 11,491 s (191.5 CPU minutes), under the 210 CPU minutes that keep a 2-core machine inside CI's two hours. It stays under only because its transients stop early: every tone run stops before 10.4 ms of its 25.5 ms, every startup run in the supply ramp, and four of the twelve supply_ripple samples before their end. psrr_mismatch now runs its four samples at every corner, twelve whole-channel runs where it ran four, and by the run times below the same CI run with every transient completing would cost roughly 280 CPU minutes. It was not timed on 2 cores. Of the 1,907 s, the tests took 63 s, `signoff run signoff/cap_array.toml` about 20 s, the specification rows of `signoff/squelch.toml` 1,434 s and its three planted faults 387 s.
+`.ci/run` prints its own CPU time, the user and system time of every child, as its last line. On a clean clone of commit e68b94c it took 1,907 s on 8 cores with nothing else running and printed 11,491 s (191.5 CPU minutes), under the 210 CPU minutes that keep a 2-core machine inside CI's two hours. It stays under only because its transients stop early: every tone run stops before 10.4 ms of its 25.5 ms, every startup run in the supply ramp, and four of the twelve supply_ripple samples before their end. psrr_mismatch now runs its four samples at every corner, twelve whole-channel runs where it ran four, and by the run times below the same CI run with every transient completing would cost roughly 280 CPU minutes. A second clean-clone run, of commit 5e40066, whose changes after e68b94c are documents and plot targets only, gave the same figures and stop instants and printed 8,032 s (133.9 CPU minutes, 1,319 s wall), so the CPU time of one run moves by a third with the state of the machine. It was not timed on 2 cores. Of the 1,907 s of the first run, the tests took 63 s, `signoff run signoff/cap_array.toml` about 20 s, the specification rows of `signoff/squelch.toml` 1,434 s and its three planted faults 387 s.
 
 The runs below cost most of it, each on one core for the time given (wall time of each run in that CI run, from its run folders).
 
